@@ -1,0 +1,45 @@
+# khn_biquad build targets.
+# netlists: render each xschem leaf cell to a SPICE subcircuit in build/netlists/.
+CELLS   := khn_split khn_ota5 khn_ota3 khn_bias khn_hpsum
+NETDIR  := build/netlists
+XSCHEM  ?= xschem
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlists clean
+all: netlists
+
+netlists: $(CELLS:%=$(NETDIR)/%.spice)
+
+$(NETDIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(NETDIR) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# ---- Sign-off and tests ----
+# check: the project's test command (README): build from source, then sign-off on every
+# configuration in signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending).
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= $(shell nproc)
+
+.PHONY: check measures main
+# measures: short tests of the benches' own measurements on circuits with known answers.
+measures:
+	python3 -m pytest -q tests
+
+check: netlists measures
+	@status=0; for c in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c -j $(JOBS) || status=1; \
+	done; \
+	echo "== pending (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# main: the main job, the ac bench at typical (f0, Q, BP and HP at 5 kHz).
+main: netlists
+	signoff sim signoff/khn_biquad.toml ac --corner tt --samples 0 --out build/main

@@ -1,0 +1,45 @@
+khn_biquad wake: settling from EN with zero signal input
+* Power-up: every node starts at 0 V (uic) and VDD ramps up over 5 us with EN low. EN rises at
+* 20 us (the first wake after power-up), falls at 80 us, and rises again at 110 us (a wake after
+* an EN high-low history). Isig = 0.
+* For each wake, each watched current's final value is its mean over the last 10 us before the
+* next edge (70-80 us, 160-170 us); the wake time is the last time, after the EN edge, that any
+* watched current lies outside +-1% of its final value. Watched: I(VDD), the LP, BP and HP load
+* currents. wake_us is the worse of the two wakes.
+.include fixture.spice
+vdd VDD 0 pwl(0 0 5u {vdd})
+ven en_drv 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0 110u 0 110.01u {vdd})
+isig 0 IN dc 0
+.control
+tran 10n 170u 0 20n uic
+linearize i(vdd) i(vilp) i(vibp) i(vihp)
+let wake1 = 0
+let wake2 = 0
+foreach sig i(vdd) i(vilp) i(vibp) i(vihp)
+  let y = $sig
+  let wf1 = (time ge 70u) and (time lt 80u)
+  let f1 = mean(y * wf1) / mean(wf1)
+  let out1 = (time ge 20u) and (time lt 80u) and (abs(y - f1) gt 0.01 * abs(f1))
+  let last1 = vecmax(out1 * time) - 20u
+  let wf2 = (time ge 160u) and (time lt 170u)
+  let f2 = mean(y * wf2) / mean(wf2)
+  let out2 = (time ge 110u) and (time lt 170u) and (abs(y - f2) gt 0.01 * abs(f2))
+  let last2 = vecmax(out2 * time) - 110u
+  if last1 > wake1
+    let wake1 = last1
+  end
+  if last2 > wake2
+    let wake2 = last2
+  end
+end
+let wake1_us = wake1 * 1e6
+let wake2_us = wake2 * 1e6
+let wake_us = wake1_us
+if wake2_us > wake1_us
+  let wake_us = wake2_us
+end
+echo "wake1_us = $&wake1_us"
+echo "wake2_us = $&wake2_us"
+echo "wake_us = $&wake_us"
+.endc
+.end

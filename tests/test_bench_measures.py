@@ -1,0 +1,179 @@
+"""Short tests of the measurements that the whole-circuit benches make in ngspice.
+
+Each test runs a bench deck with its fixture (the IP and its loads) replaced by a test circuit from
+tests/cases/ whose answer is known, and checks the figures that the bench prints. The bench's own
+measurement lines are run unchanged: only `.include fixture.spice` and the elements that the test
+circuit defines again are dropped.
+"""
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+KT = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
+
+
+def element_names(text):
+    names = set()
+    for line in text.splitlines():
+        s = line.strip()
+        if s and s[0] not in "*.+":
+            names.add(s.split()[0].lower())
+    return names
+
+
+def run_bench(bench, case, params=None, vdd=3.3):
+    """Run BENCH's deck around CASE; return (figures, ngspice output, return code)."""
+    deck = (BENCHES / bench).read_text()
+    circuit = (CASES / case).read_text()
+    redefined = element_names(circuit)
+    lines = deck.splitlines()
+    kept = [lines[0]]
+    for line in lines[1:]:
+        s = line.strip()
+        if s.lower() == ".include fixture.spice":
+            continue
+        if s and s[0] not in "*.+" and s.split()[0].lower() in redefined:
+            continue
+        kept.append(line)
+    params = dict(params or {})
+    params.setdefault("vdd", vdd)
+    header = [".param " + " ".join(f"{k}={v}" for k, v in params.items())]
+    body = kept[:1] + header + circuit.splitlines() + kept[1:]
+    with tempfile.TemporaryDirectory() as tmp:
+        path = Path(tmp) / "test.sp"
+        path.write_text("\n".join(body) + "\n")
+        (Path(tmp) / ".spiceinit").write_text("set num_threads=1\n")
+        proc = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp, capture_output=True,
+                              text=True, timeout=300, env=dict(os.environ, HOME=tmp))
+    out = proc.stdout + proc.stderr
+    figures = {}
+    for line in out.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return figures, out, proc.returncode
+
+
+def failed(out, rc):
+    return rc != 0 or "error" in out.lower()
+
+
+# ---- ac: f0, Q, peak, BP and HP at 5 kHz, HP at 2 MHz, LP at 5 kHz, X2 offset ----
+
+def biquad(f, f0, q, kbp):
+    s = 2j * math.pi * f
+    w0 = 2 * math.pi * f0
+    d = s * s + s * w0 / q + w0 * w0
+    bp, lp = s * w0 / q / d, w0 * w0 / d
+    return kbp * bp, 1 - bp - lp, lp
+
+
+@pytest.mark.parametrize("f0,q,kbp,x2off", [(500e3, 2.0, 1.0, 0.012), (380e3, 4.0, 2.0, -0.007)])
+def test_ac_known_biquad(f0, q, kbp, x2off):
+    fig, out, rc = run_bench("ac.sp", "ac_biquad.sp", dict(f0=f0, q=q, kbp=kbp, x2off=x2off))
+    assert not failed(out, rc), out[-2000:]
+    bp5, hp5, lp5 = biquad(5e3, f0, q, kbp)
+    _, hp2m, _ = biquad(2e6, f0, q, kbp)
+    assert fig["bp_f0_khz"] == pytest.approx(f0 / 1e3, rel=2e-3)
+    assert fig["bp_q"] == pytest.approx(q, rel=1e-2)
+    assert fig["bp_peak_db"] == pytest.approx(20 * math.log10(kbp), abs=0.02)
+    assert fig["bp_5k_db"] == pytest.approx(20 * math.log10(abs(bp5)), abs=0.02)
+    assert fig["hp_5k_db"] == pytest.approx(20 * math.log10(abs(hp5)), abs=0.05)
+    assert fig["hp_2m_db"] == pytest.approx(20 * math.log10(abs(hp2m)), abs=0.02)
+    assert fig["lp_5k_db"] == pytest.approx(20 * math.log10(abs(lp5)), abs=0.01)
+    assert fig["x2_offset_mv"] == pytest.approx(x2off * 1e3, abs=0.01)
+
+
+def test_ac_missing_output_fails():
+    # The HP reading source is gone: the measurement must not print an HP figure.
+    circuit = (CASES / "ac_biquad.sp").read_text()
+    with tempfile.TemporaryDirectory() as tmp:
+        case = Path(tmp) / "ac_no_hp.sp"
+        case.write_text(circuit.replace("vihp hpn 0 0", "rhpx hpn 0 1"))
+        fig, out, rc = run_bench("ac.sp", os.path.relpath(case, CASES),
+                                 dict(f0=5e5, q=2, kbp=1, x2off=0))
+    assert failed(out, rc)
+    assert "hp_5k_db" not in fig
+
+
+def test_ac_no_peak_fails():
+    # A BP output with no peak in the band (a flat copy of the input): no -3 dB crossing, so the
+    # bandwidth measure fails and no Q is printed.
+    circuit = (CASES / "ac_biquad.sp").read_text()
+    with tempfile.TemporaryDirectory() as tmp:
+        case = Path(tmp) / "ac_flat.sp"
+        case.write_text(circuit.replace("gbp 0 bpn x1 0 {kbp*gm}", "fbp 0 bpn vin 1"))
+        fig, out, rc = run_bench("ac.sp", os.path.relpath(case, CASES),
+                                 dict(f0=5e5, q=2, kbp=1, x2off=0))
+    assert failed(out, rc)
+    assert "bp_q" not in fig
+
+
+# ---- wake: the worse of two wakes, in both orders ----
+
+@pytest.mark.parametrize("ta,tb", [(5, 8), (8, 5), (3, 0.5)])
+def test_wake_worst_of_two(ta, tb):
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=ta, tb=tb))
+    assert not failed(out, rc), out[-2000:]
+    assert fig["wake1_us"] == pytest.approx(max(ta, 1), abs=0.05)
+    assert fig["wake2_us"] == pytest.approx(max(tb, 1), abs=0.05)
+    assert fig["wake_us"] == pytest.approx(max(ta, tb, 1), abs=0.05)
+
+
+# ---- supply: window averages, sign of the supply current ----
+
+@pytest.mark.parametrize("ion,ioff", [(80e-6, 50e-9), (37e-6, 120e-9)])
+def test_supply_windows(ion, ioff):
+    fig, out, rc = run_bench("supply.sp", "supply_windows.sp", dict(ion=ion, ioff=ioff))
+    assert not failed(out, rc), out[-2000:]
+    assert fig["idd_on_ua"] == pytest.approx(ion * 1e6, rel=1e-3)
+    assert fig["idd_off_na"] == pytest.approx(ioff * 1e9, rel=1e-3)
+
+
+# ---- thd: harmonic sum against a known third harmonic ----
+
+@pytest.mark.parametrize("a1,a3", [(1e-6, 1e-8), (0.5e-6, 5e-8)])
+def test_thd_known_harmonic(a1, a3):
+    fig, out, rc = run_bench("thd.sp", "thd_tone.sp", dict(a1=a1, a3=a3))
+    assert not failed(out, rc), out[-2000:]
+    assert fig["bp_h1_ua"] == pytest.approx(a1 * 1e6, rel=1e-3)
+    assert fig["bp_thd_db"] == pytest.approx(20 * math.log10(a3 / a1), abs=0.1)
+
+
+# ---- ping: burst gain and ring-down ----
+
+def expected_ring_db(tau):
+    f = 500e3
+    t_b = np.linspace(56e-6, 60e-6, 40001)[:-1]
+    t_r = np.linspace(70e-6, 74e-6, 40001)[:-1]
+    yb = np.sin(2 * np.pi * f * t_b)
+    yr = np.sin(2 * np.pi * f * t_r) * np.exp(-(t_r - 60e-6) / tau)
+    return 20 * np.log10(np.sqrt(np.mean(yr ** 2)) / np.sqrt(np.mean(yb ** 2)))
+
+
+@pytest.mark.parametrize("amp,tau", [(0.5e-6, 2e-6), (2e-6, 4e-6)])
+def test_ping_gain_and_ring(amp, tau):
+    fig, out, rc = run_bench("ping.sp", "ping_burst.sp", dict(amp=amp, tau=tau))
+    assert not failed(out, rc), out[-2000:]
+    assert fig["bp_gain_db"] == pytest.approx(20 * math.log10(amp / 1e-6), abs=0.02)
+    assert fig["ring_db"] == pytest.approx(expected_ring_db(tau), abs=0.3)
+
+
+# ---- noise: a resistor's thermal noise current over 100 kHz to 2 MHz ----
+
+@pytest.mark.parametrize("r", [1e6, 250e3])
+def test_noise_resistor(r):
+    fig, out, rc = run_bench("noise.sp", "noise_resistor.sp", dict(r=r))
+    assert not failed(out, rc), out[-2000:]
+    expected = math.sqrt(4 * KT / r * (2e6 - 100e3)) * 1e9
+    assert fig["bp_noise_na"] == pytest.approx(expected, rel=0.02)
