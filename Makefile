@@ -20,6 +20,17 @@ $(NETDIR)/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+# schematics: regenerate xschem/CELL.sch for every cell with a device table in tools/schgen/
+# (python3 tools/schgen/CELL.py). The .sch files are committed, so netlists does not depend on this.
+# Add a cell here once its table exists (khn_split has none yet).
+SCHGEN_CELLS := khn_bias khn_ota5 khn_ota3 khn_hpsum
+
+.PHONY: schematics
+schematics:
+	@for c in $(SCHGEN_CELLS); do \
+	  echo "python3 tools/schgen/$$c.py"; python3 tools/schgen/$$c.py || exit 1; \
+	done
+
 # ---- Sign-off and tests ----
 # check: the project's test command (README): build from source, then sign-off on every
 # configuration in signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending).

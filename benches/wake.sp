@@ -4,18 +4,28 @@ khn_biquad wake: settling from EN with zero signal input
 * an EN high-low history). Isig = 0.
 * For each wake, each watched current's final value is its mean over the last 10 us before the
 * next edge (70-80 us, 160-170 us); the wake time is the last time, after the EN edge, that any
-* watched current lies outside +-1% of its final value. Watched: I(VDD), the LP, BP and HP load
-* currents. wake_us is the worse of the two wakes.
+* watched current lies outside +-1% of its final value. wake_us is the worse of the two wakes.
+* Watched: I(VDD); the LP, BP and HP load currents; each khn_bias output (IB_SPLIT, IB5, IB3,
+* IB_HPSUM, read in their output cascodes); the splitter's input branch (its common gate); the
+* tail of each OTA. The inner currents are read as device currents of the schematics' devices.
 .include fixture.spice
 vdd VDD 0 pwl(0 0 5u {vdd})
 ven en_drv 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0 110u 0 110.01u {vdd})
 isig 0 IN dc 0
 .control
+save i(vdd) i(vilp) i(vibp) i(vihp) @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids] @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids] @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids] @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
 tran 10n 170u 0 20n uic
-linearize i(vdd) i(vilp) i(vibp) i(vihp)
+let ib_split = @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids]
+let ib_5 = @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids]
+let ib_3 = @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids]
+let ib_hpsum = @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids]
+let i_split = @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids]
+let i_tail5 = @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids]
+let i_tail3 = @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
+linearize i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
 let wake1 = 0
 let wake2 = 0
-foreach sig i(vdd) i(vilp) i(vibp) i(vihp)
+foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
   let y = $sig
   let wf1 = (time ge 70u) and (time lt 80u)
   let f1 = mean(y * wf1) / mean(wf1)

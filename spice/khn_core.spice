@@ -11,17 +11,17 @@ xota5 VDD VSS X1 VREF X2 X1 BP XHP XAP IB5 PD PDB khn_ota5
 * OTA3: INP = X2, INN = VREF; O_FB -> X1, O_LP -> LP, O_HP -> XHP
 xota3 VDD VSS X2 VREF X1 LP XHP IB3 PD PDB khn_ota3
 * C2 on X2: two units
-xc2a X2 VSS cap_cmim w=25u l=25u m=1
-xc2b X2 VSS cap_cmim w=25u l=25u m=1
+xc2a X2 VSS cap_cmim w=24.3u l=24.3u m=1
+xc2b X2 VSS cap_cmim w=24.3u l=24.3u m=1
 * C1 on X1: eight units
-xc1a X1 VSS cap_cmim w=25u l=25u m=1
-xc1b X1 VSS cap_cmim w=25u l=25u m=1
-xc1c X1 VSS cap_cmim w=25u l=25u m=1
-xc1d X1 VSS cap_cmim w=25u l=25u m=1
-xc1e X1 VSS cap_cmim w=25u l=25u m=1
-xc1f X1 VSS cap_cmim w=25u l=25u m=1
-xc1g X1 VSS cap_cmim w=25u l=25u m=1
-xc1h X1 VSS cap_cmim w=25u l=25u m=1
+xc1a X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1b X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1c X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1d X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1e X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1f X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1g X1 VSS cap_cmim w=24.3u l=24.3u m=1
+xc1h X1 VSS cap_cmim w=24.3u l=24.3u m=1
 * Estimated wire loads until the core is drawn and extracted: X1 and X2 each run across the
 * capacitor array and to both OTAs (about 150 um of Metal2 at ~0.1 fF/um, plus vias).
 xw1 X1 VSS cparasitic C=20f

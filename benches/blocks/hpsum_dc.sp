@@ -1,0 +1,103 @@
+khn_hpsum block bench: XHP level, input resistance, current gain XHP -> HP, HP DC, supply
+* IB: until the bench takes it from khn_bias, a 2.0 uA current source from a second supply VDDB feeds IB
+* (so that idd_ua is the block's own VDD current)
+* (the contract's value at tt); VREF is 1.5 V through 10 kohm (a gate-only net).
+* HP drives the next stage as in the architecture, section 5: a diode-connected sg13_hv_nmos
+* (W 4 um, L 2 um) with its mirror twin into 1.65 V; VHPM reads the diode current.
+* XHP also carries about 0.3 pF of estimated wire and output load.
+* PD/PDB through 1 kohm, held enabled. Signal: an AC current source from VSS into XHP.
+
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+IIB vddb ib 2u
+VVR vref0 0 1.5
+RVR vref0 vref 10k
+VPD pd0 0 0
+RPD pd0 pd 1k
+VPDB pdb0 0 {vdd}
+RPDB pdb0 pdb 1k
+IX 0 xhp dc 0 ac 1
+CXHP xhp 0 0.3p
+ICL xhp 0 dc 0 pulse(0 8u 30u 100n 100n 10u 100u)
+X1 vdd 0 xhp xap hp vref ib pd pdb khn_hpsum
+VHPM hp hpd 0
+XMHP hpd hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+XMHT twin hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+VTW tw0 0 1.65
+VTWM tw0 twin 0
+
+.option method=gear reltol=1e-4
+.control
+op
+let xhp_mv = (v(xhp)-v(vref))*1000
+let ihp_ua = i(vhpm)*1e6
+let xap_mv = (v(xap)-v(vref))*1000
+echo "xhp_vref_mv = $&xhp_mv"
+echo "xap_vref_mv = $&xap_mv"
+echo "hp_dc_ua = $&ihp_ua"
+ac dec 20 1k 10meg
+let rin = mag(v(xhp))
+let gain = mag(i(vhpm))
+let f = real(frequency)
+* the values at 5 kHz and 2 MHz, by interpolation on the swept vectors (no meas)
+let n = length(f)
+let k = 1
+let r5 = -1
+let r2m = -1
+let g5 = -1
+let g2m = -1
+while k < n
+  if f[k-1] <= 5e3
+    if f[k] > 5e3
+      let x = (5e3-f[k-1])/(f[k]-f[k-1])
+      let r5 = rin[k-1] + x*(rin[k]-rin[k-1])
+      let g5 = gain[k-1] + x*(gain[k]-gain[k-1])
+    end
+  end
+  if f[k-1] <= 2e6
+    if f[k] > 2e6
+      let x = (2e6-f[k-1])/(f[k]-f[k-1])
+      let r2m = rin[k-1] + x*(rin[k]-rin[k-1])
+      let g2m = gain[k-1] + x*(gain[k]-gain[k-1])
+    end
+  end
+  let k = k + 1
+end
+let r5k = r5/1000
+let r2k = r2m/1000
+echo "rin_5k_kohm = $&r5k"
+echo "rin_2m_kohm = $&r2k"
+echo "gain_5k = $&g5"
+echo "gain_2m = $&g2m"
+* supply current from a transient (window average, 20 to 30 us), then the clamp:
+* 8 uA pulled out of XHP (more than its 4.4 uA DC) from 30 to 40 us
+alter IX dc = 0
+tran 20n 50u
+let ivdd = -i(vdd)
+let t = time
+let n = length(t)
+let k = 1
+let s = 0
+let w = 0
+let xmin = 10
+while k < n
+  if t[k] > 20u
+    if t[k] <= 30u
+      let dt = t[k]-t[k-1]
+      let s = s + dt*(ivdd[k]+ivdd[k-1])/2
+      let w = w + dt
+    end
+  end
+  if t[k] > 30u
+    if v(xhp)[k] < xmin
+      let xmin = v(xhp)[k]
+    end
+  end
+  let k = k + 1
+end
+let idd = s/w*1e6
+echo "idd_ua = $&idd"
+let xmin_mv = xmin*1000
+echo "xhp_min_clamp_mv = $&xmin_mv"
+.endc
+.end

@@ -1,0 +1,74 @@
+khn_ota3 bench: gm, gains, phase lag and DC residue of every output, Rout at O_FB, supply current
+* IB is fed from a 2.0 uA current source (from its own supply) until khn_bias is in the bench.
+* INN is VREF = 1.5 V; INP = 1.5 V DC plus AC. O_FB and O_HP go into nodes held at VREF, O_LP into
+* an NMOS diode (W 4u L 2u), each through a 0 V source that reads its current (i(V...) > 0: current
+* into the node). PD/PDB from sources through 1 kohm, 10 ns edges: enabled to 30 us, disabled after.
+* b23_b21_pct is the figure whose spread --samples 30 gives (mismatch of the matched pair).
+.option method=gear reltol=1e-4
+VDDS VDDS 0 {vdd}
+VMEAS VDDS VDD 0
+VSS VSS 0 0
+VIBS VIBS 0 {vdd}
+IIB VIBS IB 2u
+VREF VREF 0 1.5
+VINP INP 0 DC 1.5 AC 1
+XU VDD VSS INP VREF O_FB O_LP O_HP IB PD PDB khn_ota3
+VOFB O_FB VR1 DC 0 AC 0
+VR1 VR1 0 1.5
+VOHP O_HP VREF 0
+VOLP O_LP LLP 0
+XLLP LLP LLP VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
+VPD PDS 0 PWL(0 0 30u 0 30.01u {vdd})
+RPD PDS PD 1k
+VPDB PDBS 0 PWL(0 {vdd} 30u {vdd} 30.01u 0)
+RPDB PDBS PDB 1k
+.control
+op
+let dc_fb_na = i(vofb)*1e9
+echo "dc_fb_na = $&dc_fb_na"
+let dc_hp_na = i(vohp)*1e9
+echo "dc_hp_na = $&dc_hp_na"
+let dc_lp_ua = i(volp)*1e6
+echo "dc_lp_ua = $&dc_lp_ua"
+let vcn = v(xu.vcn)
+echo "vcn_v = $&vcn"
+let vcp = v(xu.vcp)
+echo "vcp_v = $&vcp"
+ac lin 1 5k 5k
+let gfb = real(i(vofb))
+let ghp = real(i(vohp))
+let glp = real(i(volp))
+let gm_fb_us = gfb*1e6
+echo "gm_fb_us = $&gm_fb_us"
+let gm_hp_us = ghp*1e6
+echo "gm_hp_us = $&gm_hp_us"
+let gm_lp_us = glp*1e6
+echo "gm_lp_us = $&gm_lp_us"
+let b23_b21_pct = (ghp/gfb-1)*100
+echo "b23_b21_pct = $&b23_b21_pct"
+let b22 = -glp/gfb
+echo "b22 = $&b22"
+ac lin 1 500k 500k
+let lag_fb_deg = -cph(-i(vofb))*180/pi
+echo "lag_fb_deg = $&lag_fb_deg"
+let lag_hp_deg = -cph(-i(vohp))*180/pi
+echo "lag_hp_deg = $&lag_hp_deg"
+let lag_lp_deg = -cph(i(volp))*180/pi
+echo "lag_lp_deg = $&lag_lp_deg"
+alter @vinp[acmag] = 0
+alter @vofb[acmag] = 1
+ac lin 1 5k 5k
+let rout_fb_mohm = 1/abs(real(i(vofb)))/1e6
+echo "rout_fb_mohm = $&rout_fb_mohm"
+tran 20n 40u
+meas tran idd_on avg i(vmeas) from=15u to=29u
+meas tran idd_off avg i(vmeas) from=36u to=40u
+meas tran ifb_off avg i(vofb) from=36u to=40u
+let idd_ua = idd_on*1e6
+echo "idd_ua = $&idd_ua"
+let idd_off_na = idd_off*1e9
+echo "idd_off_na = $&idd_off_na"
+let pd_fb_ua = abs(ifb_off)*1e6
+echo "pd_fb_ua = $&pd_fb_ua"
+.endc
+.end

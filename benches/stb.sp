@@ -1,0 +1,87 @@
+stb: khn_split regulation loop gain, Tian's double injection at the loop-break ports LBA/LBB
+* The splitter with the sensor (Isig, 1 Mohm, 2 pF on IN), biased by khn_bias (IB_SPLIT, PD/PDB),
+* EN through 1 kohm, TRIM at code 100 through 1 kohm. Real loads: OUT2 into a khn_hpsum XHP
+* (fed by IB_HPSUM and VREF of the same khn_bias, HP into its next stage as in the architecture,
+* section 5); OUT1 into a 7.4 pF cap_cmim held near VREF by 200 kohm from a copy of VREF
+* (EVR; the copy draws nothing from VREF). IB5 and IB3 end in NMOS diodes (the OTAs' inputs).
+* The loop is broken between LBA (amplifier output) and LBB (common-gate gate):
+* VINJ (0 V, series) and IINJ (shunt into LBB); two .ac runs, 1 kHz to 1 GHz.
+* Tv = -V(LBA)/V(LBB) with the voltage injected; Ti = i(VINJ)/(1 - i(VINJ)) with 1 A injected;
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian et al., the general double injection).
+* split_pm_deg = 180 + phase(T) at the first |T| = 1 crossing, from the vectors; -999 if none.
+
+VDD vdd 0 {vdd}
+VEN en0 0 {vdd}
+REN en0 en 1k
+VT2 t20 0 {vdd}
+RT2 t20 t2 1k
+VT1 t10 0 0
+RT1 t10 t1 1k
+VT0 t00 0 0
+RT0 t00 t0 1k
+XB vdd 0 en t2 t1 t0 vref ibs ib5 ib3 ibh pd pdb khn_bias
+XM5 ib5 ib5 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
+XM3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
+
+ISIG 0 in dc 0 ac 0
+RSEN in 0 1meg
+CSEN in 0 2p
+VIBM ibs ibs2 0
+XS vdd 0 in out1 out2 ibs2 pd pdb lba lbb khn_split
+VINJ lbb lba dc 0 ac 1
+IINJ 0 lbb dc 0 ac 0
+
+XC1 out1 0 cap_cmim w=70u l=70u m=1
+EVR vrc 0 vref 0 1
+RX1 vrc out1 200k
+XH vdd 0 out2 xap hp vref ibh pd pdb khn_hpsum
+VHPM hp hpd 0
+XMHP hpd hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+XMHT twin hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+VTW tw0 0 1.65
+VTWM tw0 twin 0
+
+.option method=gear reltol=1e-4
+.control
+op
+let vin_mv = v(in)*1000
+echo "stb_in_mv = $&vin_mv"
+let ibua = i(vibm)*1e6
+echo "stb_ib_ua = $&ibua"
+let vrefv = v(vref)
+echo "stb_vref_v = $&vrefv"
+ac dec 50 1k 1g
+alter VINJ ac = 0
+alter IINJ ac = 1
+ac dec 50 1k 1g
+let tv = -ac1.v(lba)/ac1.v(lbb)
+let iv = ac2.i(vinj)
+let ti = iv/(1-iv)
+let t = (tv*ti-1)/(tv+ti+2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+let f = real(ac2.frequency)
+let n = length(tm)
+let k = 1
+let pm = -999
+let ugf = -999
+let found = 0
+while k < n
+  if found = 0
+    if tm[k-1] >= 1
+      if tm[k] < 1
+        let x = log(tm[k-1])/(log(tm[k-1])-log(tm[k]))
+        let ugf = f[k-1]*exp(x*log(f[k]/f[k-1]))/1e6
+        let pm = 180 + tp[k-1] + x*(tp[k]-tp[k-1])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+let t0 = tm[0]
+echo "split_t_dc = $&t0"
+echo "split_pm_deg = $&pm"
+echo "split_ugf_mhz = $&ugf"
+.endc
+.end
