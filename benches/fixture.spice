@@ -30,4 +30,3 @@ vihp HP hp_d 0
 xhpd hp_d hp_d 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 xhpm hp_m hp_d 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 vhpm hp_m 0 1.65
-.option method=gear reltol=1e-4

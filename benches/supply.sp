@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 ven en_drv 0 pwl(0 0 5u 0 5.01u {vdd} 60u {vdd} 60.01u 0)
 isig 0 IN dc 0
 .control
-tran 20n 200u 0 50n
+tran 20n 200u 0 20n
 meas tran m_on avg i(vdd) from=40u to=60u
 meas tran m_off avg i(vdd) from=150u to=200u
 let idd_on_ua = -m_on * 1e6

@@ -20,6 +20,12 @@ BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 KT = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+# ngspice set-up for cases that use the kit's MOS models (the wake case): its OSDI devices and
+# the folder of its model libraries.
+SPICEINIT = "set num_threads=1\n" + "".join(
+    f"osdi '{KIT / 'osdi' / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+) + f"setcs sourcepath = ( $sourcepath {KIT / 'models'} )\n"
 
 
 def element_names(text):
@@ -52,7 +58,7 @@ def run_bench(bench, case, params=None, vdd=3.3):
     with tempfile.TemporaryDirectory() as tmp:
         path = Path(tmp) / "test.sp"
         path.write_text("\n".join(body) + "\n")
-        (Path(tmp) / ".spiceinit").write_text("set num_threads=1\n")
+        (Path(tmp) / ".spiceinit").write_text(SPICEINIT)
         proc = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp, capture_output=True,
                               text=True, timeout=300, env=dict(os.environ, HOME=tmp))
     out = proc.stdout + proc.stderr
@@ -121,13 +127,14 @@ def test_ac_no_peak_fails():
 
 # ---- wake: the worse of two wakes, in both orders ----
 
-@pytest.mark.parametrize("ta,tb", [(5, 8), (8, 5), (3, 0.5)])
-def test_wake_worst_of_two(ta, tb):
-    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=ta, tb=tb))
+@pytest.mark.parametrize("ta,tb,tc", [(5, 8, 2), (8, 5, 2), (3, 0.5, 2), (3, 4, 9.5)])
+def test_wake_worst_of_two(ta, tb, tc):
+    # ta: I(VDD) in the first wake; tb: BP in the second; tc: an OTA tail in both
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=ta, tb=tb, tc=tc))
     assert not failed(out, rc), out[-2000:]
-    assert fig["wake1_us"] == pytest.approx(max(ta, 1), abs=0.05)
-    assert fig["wake2_us"] == pytest.approx(max(tb, 1), abs=0.05)
-    assert fig["wake_us"] == pytest.approx(max(ta, tb, 1), abs=0.05)
+    assert fig["wake1_us"] == pytest.approx(max(ta, tc, 1), abs=0.05)
+    assert fig["wake2_us"] == pytest.approx(max(tb, tc, 1), abs=0.05)
+    assert fig["wake_us"] == pytest.approx(max(ta, tb, tc, 1), abs=0.05)
 
 
 # ---- supply: window averages, sign of the supply current ----

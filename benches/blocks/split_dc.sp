@@ -23,6 +23,15 @@ VO1M vo out1 0
 VO2M vo out2 0
 VLB lba lbb 0
 X1 vdd 0 in out1 out2 ib pd pdb lba lbb khn_split
+* Power-down check: a second splitter X2 on its own supply VDD2, held in power-down (PD high,
+* PDB low through 1 kohm), with the sensor on IN, IB left to the cell (khn_bias sources nothing
+* while disabled) and OUT1/OUT2 open: the cell alone must define them (idd_pd_na, *_pd_mv).
+VDD2 vdd2 0 {vdd}
+RPD2 vdd2 pd2 1k
+RPDB2 pdb2 0 1k
+RSEN2 in2 0 1meg
+CSEN2 in2 0 2p
+X2 vdd2 0 in2 o21 o22 ib2 pd2 pdb2 lb2 lb2 khn_split
 
 .option method=gear reltol=1e-4
 .control
@@ -73,10 +82,28 @@ while k < n
 end
 let mm = (a25-a15)*100
 let rk = rh/1000
+* gain at 2 MHz against 5 kHz (dB), from the swept vectors
+let a12 = -1
+let a22 = -1
+let k = 1
+while k < n
+  if f[k-1] <= 2e6
+    if f[k] > 2e6
+      let x = (2e6-f[k-1])/(f[k]-f[k-1])
+      let a12 = a1[k-1] + x*(a1[k]-a1[k-1])
+      let a22 = a2[k-1] + x*(a2[k]-a2[k-1])
+    end
+  end
+  let k = k + 1
+end
+let g2m = 20*log10(a12/a15)
 echo "a1_5k = $&a15"
 echo "a2_5k = $&a25"
 echo "a1_500k = $&a1h"
 echo "a2_500k = $&a2h"
+echo "a1_2m = $&a12"
+echo "a2_2m = $&a22"
+echo "a1_2m_vs_5k_db = $&g2m"
 echo "split_mismatch_pct = $&mm"
 echo "rin_kohm = $&rk"
 * supply current from a transient, window average 20 to 30 us
@@ -97,5 +124,24 @@ while k < n
 end
 let idd = s/w*1e6
 echo "idd_ua = $&idd"
+* power-down: VDD2 current averaged over the same window, and the node levels at the end
+let ivdd2 = -i(vdd2)
+let k = 1
+let s = 0
+while k < n
+  if t[k] > 20u
+    let dt = t[k]-t[k-1]
+    let s = s + dt*(ivdd2[k]+ivdd2[k-1])/2
+  end
+  let k = k + 1
+end
+let ipd = s/w*1e9
+let vinpd = v(in2)[n-1]*1000
+let vo1pd = v(o21)[n-1]*1000
+let vo2pd = v(o22)[n-1]*1000
+echo "idd_pd_na = $&ipd"
+echo "in_pd_mv = $&vinpd"
+echo "out1_pd_mv = $&vo1pd"
+echo "out2_pd_mv = $&vo2pd"
 .endc
 .end

@@ -9,3 +9,34 @@ vibp nbp 0 0
 bbp 0 nbp i = (time > 21u && time < 80u) || time > 110u + tb * 1u ? 2.4u : 1u
 vihp nhp 0 0
 bhp 0 nhp i = (time > 21u && time < 80u) || time > 111u ? 4.4u : 1u
+* The inner currents that the bench reads as device currents: kit devices in the same hierarchy
+* (xdut.xbias.xmoc1..4, xdut.xsplit.xmncg, xdut.xcore.xota5.xmt, xdut.xcore.xota3.xmt), switched
+* fully on 1 us after each EN edge, except the tail of xota3, which turns on tc us after each edge.
+.lib cornerMOShv.lib mos_tt
+vsup vs 0 3.3
+vgon gon 0 pwl(0 0 21u 0 21.01u 3.3 80u 3.3 80.01u 0 111u 0 111.01u 3.3)
+vgoff goff 0 pwl(0 3.3 21u 3.3 21.01u 0 80u 0 80.01u 3.3 111u 3.3 111.01u 0)
+vgtc gtc 0 pwl(0 0 '20u + tc * 1u' 0 '20.01u + tc * 1u' 3.3 80u 3.3 80.01u 0 '110u + tc * 1u' 0 '110.01u + tc * 1u' 3.3)
+.subckt mbias vs goff
+xmoc1 vs goff d 0 sg13_hv_pmos w=2u l=1u
+xmoc2 vs goff d 0 sg13_hv_pmos w=2u l=1u
+xmoc3 vs goff d 0 sg13_hv_pmos w=2u l=1u
+xmoc4 vs goff d 0 sg13_hv_pmos w=2u l=1u
+vd d 0 1
+.ends
+.subckt msplit vs gon
+xmncg vs gon 0 0 sg13_hv_nmos w=2u l=1u
+.ends
+.subckt mota vs g
+xmt vs g 0 0 sg13_hv_nmos w=2u l=1u
+.ends
+.subckt mcore vs gon gtc
+xota5 vs gon mota
+xota3 vs gtc mota
+.ends
+.subckt mdut vs gon goff gtc
+xbias vs goff mbias
+xsplit vs gon msplit
+xcore vs gon gtc mcore
+.ends
+xdut vs gon goff gtc mdut
