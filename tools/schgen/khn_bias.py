@@ -78,6 +78,7 @@ p('MP5', 'NC', 'PG', 'VDD', '2u', '5u', 1, c='MP5: 1 uA copy into the NMOS casco
 n('MN5', 'NC', 'NC', 'VSS', '1u', '20u', c='MN5: weak diode, NC about 1.3 V: MN1 Vds about 0.4 V, MN2 about 0.3 V')
 p('MP8', 'VREF', 'PG', 'VDD', '2u', '5u', 1, c='MP8: 1 uA copy into the VREF diode')
 n('MNV', 'VREF', 'VREF', 'VSS', '0.5u', LV, c='MNV: VREF = Vt + Vov; Vt rises and Vov (prop. to 1/mu R) falls at slow, so VREF moves little')
+sch.cap('CV', 'VREF', 'VSS', '44e-6', '44e-6', comment='CV: about 3 pF on VREF (gates only): with the MNV diode a pole near 200 kHz that cuts the noise of MP8, MNV and the core (through PG) into both OTA INN pins; BP noise at tt 8.3 -> 5.4 nA; VREF charges at 1 uA, wake 11.1 -> 11.7 us')
 n('MN6', 'PC', 'NG', 'VSS', '1u', '5u', c='MN6: half-unit copy of MN1, 1 uA from the PMOS cascode bias diode MP7')
 p('MP7', 'PC', 'PC', 'VDD', '1u', '10u', 1, c='MP7: weak PMOS diode, PC about VDD - 1.5 V: MP1/MP2 Vsd about 0.4 V')
 

@@ -1,7 +1,7 @@
 """Device table of khn_ota5; writes xschem/khn_ota5.sch.
 
 Usage: python3 tools/schgen/khn_ota5.py [K]
-  K  O_FB / O_HP units, 20 = gain 1 (default 28, the committed schematic)
+  K  O_FB / O_HP units, 20 = gain 1 (default 26, the committed schematic)
 """
 import argparse
 from pathlib import Path
@@ -11,7 +11,7 @@ from schgen import Schematic
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota5.sch'
 
 ap = argparse.ArgumentParser(description='write xschem/khn_ota5.sch')
-ap.add_argument('K', nargs='?', type=int, default=28, help='O_FB / O_HP units, 20 = gain 1 (default 28)')
+ap.add_argument('K', nargs='?', type=int, default=26, help='O_FB / O_HP units, 20 = gain 1 (default 26)')
 K = ap.parse_args().K   # O_FB / O_HP units (20 = gain 1)
 
 UP = ('0.5u', '1u'); UN = ('0.5u', '1u'); CASI = ('1.5u', '3u')            # unit devices of the mirrors, 0.1 uA each
@@ -19,7 +19,8 @@ notes = ['khn_ota5: OTA of the BP integrator. Diode-loaded NMOS pair, every outp
          'Units: mirror unit = 0.5u/1u at 0.1 uA; a PMOS or NMOS diode of 20 units carries 2 uA = gain 1.',
          'O_INT + = P(A)20 + N(B)20. O_FB - = O_HP - = P(B)K + N(A)K with K = %d: b11 = b14 = %.2f.' % (K, K/20.),
          'O_BP + = P(A)32 - N(B)8: signal 1.6i + 0.4i = 2i, DC 3.2 - 0.8 = 2.4 uA sourced for its load.',
-         'O_AP - = P(B)20 + N(A)20 (parked). PD high: all gates to their rail, O_INT to VSS.']
+         'O_AP - = P(B)20 + N(A)20 (parked). PD high: all gates to their rail, O_INT to VSS.',
+         'NMOS diodes NA, NB: 20 units fed 1:1 (2 uA), not 5 units at 0.5 uA copied x4: their noise and the feeds\' reaches the outputs at half (BP noise at tt 8.3 -> 4.8 nA with the bias VREF cap).']
 sch = Schematic('khn_ota5', title='khn_ota5', notes=notes, dx=700, dy=200, rows=20)
 for kind, net in [('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),('opin','O_INT'),('opin','O_FB'),
                   ('opin','O_BP'),('opin','O_HP'),('opin','O_AP'),('ipin','IB'),('ipin','PD'),('ipin','PDB')]:
@@ -43,16 +44,16 @@ def pout(tag, gate, out, m, c='', cas=UP, cc=''):
     p('MP' + tag, 'S' + tag, gate, 'VDD', *UP, m, c); p('MP' + tag + 'C', out, 'VCP', 'S' + tag, *cas, m, cc)
 def nout(tag, gate, out, m, c='', cas=UN, cc=''):
     n('MN' + tag, 'T' + tag, gate, 'VSS', *UN, m, c); n('MN' + tag + 'C', out, 'VCN', 'T' + tag, *cas, m, cc)
-# feeds of the NMOS diodes: 5 units = 0.5 uA each
-pout('FDA', 'DA', 'NA', 5, 'feed of NMOS diode NA, 0.25 x I(A)')
-pout('FDB', 'DB', 'NB', 5, 'feed of NMOS diode NB, 0.25 x I(B)')
-n('MNA', 'TNA', 'NA', 'VSS', *UN, 5, 'NMOS diode A, 5 units at 0.5 uA; copies of 20 units = gain 1')
-n('MNAC', 'NA', 'VCN', 'TNA', *UN, 5, 'diode cascode')
-n('MNB', 'TNB', 'NB', 'VSS', *UN, 5, 'NMOS diode B')
-n('MNBC', 'NB', 'VCN', 'TNB', *UN, 5, '')
+# feeds of the NMOS diodes: 20 units = 2 uA each, gain 1 (a 5-unit feed copied x4 made the N paths the largest BP noise)
+pout('FDA', 'DA', 'NA', 20, 'feed of NMOS diode NA, 1 x I(A): the x4 of a 0.25 feed doubled its noise at the outputs')
+pout('FDB', 'DB', 'NB', 20, 'feed of NMOS diode NB, 1 x I(B)')
+n('MNA', 'TNA', 'NA', 'VSS', *UN, 20, 'NMOS diode A, 20 units at 2 uA; copies of 20 units = gain 1; pole 4x higher than 5 units, so less excess phase (K 28 -> 26)')
+n('MNAC', 'NA', 'VCN', 'TNA', *UN, 20, 'diode cascode')
+n('MNB', 'TNB', 'NB', 'VSS', *UN, 20, 'NMOS diode B, 20 units at 2 uA: its noise reaches O_INT and O_BP at gain 1, not 4')
+n('MNBC', 'NB', 'VCN', 'TNB', *UN, 20, '')
 pout('INT', 'DA', 'O_INT', 20, 'O_INT +: P(A) x1', CASI, 'long cascode: Rout at X2')
 nout('INT', 'NB', 'O_INT', 20, 'O_INT +: N(B) x1', CASI, 'long cascode: Rout at X2')
-pout('FB', 'DB', 'O_FB', K, 'O_FB -: P(B) x K/20, K steps of 0.05')
+pout('FB', 'DB', 'O_FB', K, 'O_FB -: P(B) x K/20, K steps of 0.05; K = 26 gives Q 1.98 at tt (phase of the 1:1 N paths)')
 nout('FB', 'NA', 'O_FB', K, 'O_FB -: N(A) x K/20')
 pout('HP', 'DB', 'O_HP', K, 'O_HP -: same units as O_FB')
 nout('HP', 'NA', 'O_HP', K, 'O_HP -: N(A) x K/20')

@@ -12,7 +12,7 @@ from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_split.sch'
 
-P = dict(lvc='40u', wc='5u', lr='780u', lvr='1540u')
+P = dict(lvc='75u', wc='8u', lr='780u', lvr='1540u')
 for a in sys.argv[1:]:
     k, v = a.split('=')
     assert k in P, 'unknown knob ' + k
@@ -89,6 +89,8 @@ T.append(("Power-down: PD high, PDB low; every bias gate off, IN and both output
  ("MSN3", "n", "IN", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: IN defined at VSS"),
  ("MSN4", "n", "OUT1", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: OUT1 defined at VSS"),
  ("MSN5", "n", "OUT2", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: OUT2 defined at VSS"),
+ ("MSN6", "n", "LS", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: pair gate LS to VSS (a floating follower source left the pair on: 59 nA from DA to LBA)"),
+ ("MSN7", "n", "LSR", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: pair gate LSR to VSS"),
  ("MSP1", "p", "PB", "PDB", "VDD", "VDD", "1u", "1u", 1, "power-down: PMOS biases off"),
  ("MSP2", "p", "PG", "PDB", "VDD", "VDD", "1u", "1u", 1, "power-down: mirror off"),
  ("MSP3", "p", "VCP", "PDB", "VDD", "VDD", "1u", "1u", 1, "power-down: cascode bias to VDD"),
