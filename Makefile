@@ -38,7 +38,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: check measures main
+.PHONY: check measures main blocks
 # measures: short tests of the benches' own measurements on circuits with known answers.
 measures:
 	python3 -m pytest -q tests
@@ -54,3 +54,9 @@ check: netlists measures
 # main: the main job, the ac bench at typical (f0, Q, BP and HP at 5 kHz).
 main: netlists
 	signoff sim signoff/khn_biquad.toml ac --corner tt --samples 0 --out build/main
+
+# blocks: the leaf cells' own benches at the three corners (design figures; no row judges them,
+# so `signoff run` does not run them).
+BLOCK_BENCHES := bias_dc split_dc hpsum_dc ota5_ac ota3_ac
+blocks: netlists
+	signoff sim signoff/khn_biquad.toml $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks

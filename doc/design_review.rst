@@ -12,8 +12,9 @@ Held for the plan. HP was judged only by an upper bound at 5 kHz and LP not at a
 output that passed a tenth of its signal (or none), or a dead LP mirror, would have met every
 row. The ac bench now prints ``hp_2m_db`` (HP at 2 MHz, ideal +0.3 dB) and ``lp_5k_db`` (LP at
 5 kHz, ideal 0 dB), and the project's configuration holds both within ±2 dB at every corner
-(rows ``hp_passband`` and ``lp_passband``). The HP row is not met yet: the splitter's mirror pole
-near 1 MHz puts HP at 2 MHz at −4.2 to −5.7 dB (first full run); it is on the pending list.
+(rows ``hp_passband`` and ``lp_passband``). The HP row failed on the first full run (−4.2 to
+−5.7 dB, from the splitter's mirror pole near 1 MHz); after the splitter's mirror was rebuilt it
+reads −0.22 to +0.99 dB and LP +0.05 dB at every corner (the sign-off run named in the README).
 
 2. The wake bench could pass with a bias current still 5 % from final
 ---------------------------------------------------------------------

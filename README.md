@@ -38,7 +38,39 @@ Design-review findings and how each is shown: docs/review.md.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/khn_biquad.toml` on commit ea363c7 (2026-12-24), the whole circuit on
+transistors from the leaf cells' schematics (no layout yet), at the three corners of the
+specification (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −40 °C, wcs passives; fast: ff, 3.6 V, 85 °C,
+bcs passives), with 30 fixed-seed mismatch runs at tt for the mismatch rows. Verdict of that run:
+SIGNOFF FAIL on one item, model_f0, whose bench is not built; it is on the pending list, so with
+that list the verdict is SIGNOFF OPEN. The project's own rows follow the specification's.
+
+| Row | Limit | Range over corners | Worst | Status |
+|---|---|---|---|---|
+| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 418.95 to 603.83 | 603.83 at fast | met on the schematic |
+| BP quality factor | at least 1.8, at most 2.2  | 1.8893 to 2.115 | 2.115 at fast | met on the schematic |
+| HP gain at 5 kHz | at most -55 dB | -82.517 to -76.623 | -76.623 at slow | met on the schematic |
+| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -72.776 to -45.598 | -45.598 at tt sample 24 | met on the schematic |
+| BP gain at 5 kHz | at least -48, at most -44 dB | -47.554 to -44.332 | -44.332 at slow | met on the schematic |
+| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 10.17 to 15.07 | 15.07 at slow | met on the schematic |
+| Supply current, enabled | at most 100 uA | 97.926 to 97.926 | 97.926 at tt | met on the schematic |
+| Supply current, disabled | at most 100 nA | 3.1313 to 3.1313 | 3.1313 at fast | met on the schematic |
+| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 4.5781 to 4.5781 | 4.5781 at tt | met on the schematic |
+| BP THD, 1 uA peak input at f0 | at most -40 dB | -43.399 to -43.399 | -43.399 at tt | met on the schematic (stretch) |
+| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -72.776 to -45.598 | -45.598 at tt sample 24 | missed on the schematic (stretch) |
+| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | 0.25415 to 0.25415 | 0.25415 at tt | met on the schematic |
+| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -1.938 to 0.25415 | 0.25415 at tt | met on the schematic |
+| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -86.16 to -68.168 | -68.168 at slow | met on the schematic |
+| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 70.653 to 73.019 | 70.653 at fast | met on the schematic |
+| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5339 to 2.661 | 1.5339 at slow | met on the schematic |
+| Model against transistors: f0 error | at most 3 % | — | — | not measured |
+| HP gain at 2 MHz (passband; ideal HP there is +0.3 dB) | at least -2, at most 2 dB | -0.22284 to 0.98747 | 0.98747 at fast | met on the schematic |
+| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.050081 to 0.058234 | 0.058234 at slow | met on the schematic |
+| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 13.391 to 14.969 | 14.969 at fast | met on the schematic |
+| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 74.053 to 130.83 | 130.83 at fast | missed on the schematic (stretch) |
+| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.018807 to 3.1313 | 3.1313 at fast | met on the schematic (stretch) |
+| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 3.6927 to 5.6995 | 5.6995 at fast | met on the schematic (stretch) |
+| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -47.934 to -43.399 | -43.399 at tt | met on the schematic (stretch) |
 
 ## Commands
 

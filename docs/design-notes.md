@@ -43,6 +43,28 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
 - **Output sinks in triode.** Cause: cascode bias too low. Fix: a 1u/40u diode puts the sinks'
   drains at ≈ V(IN), matching the input sink.
 
+- **Mirror pole 1.1 MHz against matching.** Symptom: each copy read 0.93 to 0.96 at 500 kHz,
+  the whole IP's HP gain at 2 MHz was −4.2 to −5.7 dB (first full sign-off run) and σ(a2 − a1)
+  was 0.17 % (split_dc, 30 samples). Cause: in the kit's mismatch model the width mismatch of
+  the 1.4 µm units was the largest term, and the threshold term sets σ² ∝ (gm/ID) × pole / current:
+  a plain mirror with a 4 MHz pole would need about 33 µA a branch. Fix: each mirror unit is an
+  8u/2u PMOS over its own 200 kΩ rppd (1 µm wide; 0.5 µm doubled σ), 7 µA a branch, so the
+  resistors set the ratio: pole 5.5 MHz, σ(a2 − a1) 0.062 % (split_dc, 30 samples). The cell
+  now takes 24 µA, against 14 µA in the architecture's budget.
+- **Mirror units in triode after the change.** Symptom: a1 = 0.78 at 500 kHz. Cause: the old
+  cascode bias left 57 mV across each unit. Fix: the cascode bias is one resistor unit plus a
+  1u/75u diode, about 0.4 V across each unit.
+- **V(IN) moved with the bias current.** Symptom: 105 mV at slow, 378 mV at fast (limit 0.3 V),
+  and an X2 offset of 27.6 mV at fast (first full run). Cause: the set point was Vgs(NMOS) −
+  Vsg(PMOS follower), which moves with the bias current. Fix: IN and a 0.2 V set point (bias
+  current into an 800 kΩ rppd) are each shifted by matched PMOS followers and compared by an
+  NMOS pair: 199, 164 and 244 mV at tt, slow and fast (stb bench).
+- **Phase margin 55° after that change.** Cause: the new pair's gate and its mirror load added
+  poles near 5 MHz. Fix: pair 0.5u/16u, loads 1u/5u: 71 to 73° (stb, three corners).
+- **59 nA (122 nA at fast) while disabled.** Cause: the unbiased follower outputs floated to
+  0.89 V and held the comparing pair on. Fix: both follower outputs are pulled to VSS on PD;
+  0.44 nA at fast (split_dc).
+
 ## khn_hpsum
 
 - **XHP 109 mV above VREF.** Cause: the replica sink was in triode (body effect raises the PMOS
@@ -61,6 +83,21 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
 - **Q 2.07 at tt with b11 = 1.35.** Cause: the loop's excess phase (≈ 9.6° from the two OTAs'
   lags at 500 kHz) needs b11 = 1 + Q·φ ≈ 1.38. Fix: O_FB and O_HP of khn_ota5 at 28 units of 20
   (b11 = b14 = 1.40); Q 1.97 (ac, tt).
+
+- **BP noise 8.32 nA (limit 6 nA).** Symptom: noise bench, tt. Cause, from a per-device
+  breakdown of the .noise run: the bias core's noise reached BP mostly through VREF (a 1 µA NMOS
+  diode) into both OTAs' INN, and khn_ota5's NMOS mirror diodes were fed at a quarter current and
+  copied ×4. Balancing O_BP with a separate noiseless DC source, tried in an edited copy, raised
+  the noise to 8.78 nA, so the unbalanced O_BP was not the main path. Fix: a 3 pF cap_cmim on
+  VREF (gates only; pole near 200 kHz; wake 11.1 → 11.9 µs) and khn_ota5's NMOS diodes fed 1:1 at
+  2 µA: 4.58 nA (noise bench, tt), +2.6 µA of supply.
+- **Q 1.80 after that change.** Cause: the 1:1 NMOS diodes raised the N-path pole, so the excess
+  phase that b11 cancels got smaller. Fix: O_FB and O_HP of khn_ota5 at 26 units of 20
+  (b11 = b14 = 1.30): Q 1.98 at tt (ac).
+- **A filter on the bias core's PG node stopped the start-up.** Symptom: every current near zero,
+  wake 60 µs. Cause: the filter capacitor, still at VDD after the start-up kick, fed charge back
+  into PG and returned the core to its zero state. Fix: no filter on PG; the VREF capacitor does
+  the job.
 
 ## Whole circuit
 
