@@ -79,8 +79,8 @@ while k < n
   end
   let k = k + 1
 end
-let t0 = tm[0]
-echo "split_t_dc = $&t0"
+let t1k = tm[0]
+echo "split_t_1k = $&t1k"
 echo "split_pm_deg = $&pm"
 echo "split_ugf_mhz = $&ugf"
 .endc

@@ -20,7 +20,7 @@ BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 KT = 1.380649e-23 * 300.15  # ngspice's default temperature, 27 C
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"  # no kit, no test
 # ngspice set-up for cases that use the kit's MOS models (the wake case): its OSDI devices and
 # the folder of its model libraries.
 SPICEINIT = "set num_threads=1\n" + "".join(
@@ -37,19 +37,29 @@ def element_names(text):
     return names
 
 
-def run_bench(bench, case, params=None, vdd=3.3):
-    """Run BENCH's deck around CASE; return (figures, ngspice output, return code)."""
+def run_bench(bench, case, params=None, vdd=3.3, keep=None):
+    """Run BENCH's deck around CASE; return (figures, ngspice output, return code).
+
+    With KEEP (a set of element names), only those of the bench's elements are kept: the bench's
+    circuit is replaced whole, and its measurement runs through those elements."""
     deck = (BENCHES / bench).read_text()
     circuit = (CASES / case).read_text()
     redefined = element_names(circuit)
     lines = deck.splitlines()
     kept = [lines[0]]
+    in_control = False
     for line in lines[1:]:
         s = line.strip()
-        if s.lower() == ".include fixture.spice":
+        low = s.lower()
+        in_control = in_control or low.startswith(".control")
+        element = not in_control and s and s[0] not in "*.+"
+        if low == ".include fixture.spice":
             continue
-        if s and s[0] not in "*.+" and s.split()[0].lower() in redefined:
+        if element and low.split()[0] in redefined:
             continue
+        if element and keep is not None and low.split()[0] not in keep:
+            continue
+        in_control = in_control and not low.startswith(".endc")
         kept.append(line)
     params = dict(params or {})
     params.setdefault("vdd", vdd)
@@ -184,3 +194,40 @@ def test_noise_resistor(r):
     assert not failed(out, rc), out[-2000:]
     expected = math.sqrt(4 * KT / r * (2e6 - 100e3)) * 1e9
     assert fig["bp_noise_na"] == pytest.approx(expected, rel=0.02)
+
+
+# ---- startup: the least of four currents over three cases, wherever it lies ----
+
+@pytest.mark.parametrize("k,least", [(0, {1: 1.9, 2: 1.8, 3: 1.9}), (1, {1: 1.9, 2: 1.8, 3: 1.7})])
+def test_startup_least_current(k, least):
+    fig, out, rc = run_bench("startup.sp", "startup_currents.sp", dict(k=k))
+    assert not failed(out, rc), out[-2000:]
+    for case, value in least.items():
+        assert fig[f"ibias_c{case}_ua"] == pytest.approx(value, abs=1e-3)
+    assert fig["ibias_min_ua"] == pytest.approx(min(least.values()), abs=1e-3)
+
+
+# ---- stb: phase margin and crossover of a known two-pole loop ----
+
+def two_pole(a0, f2):
+    f = np.logspace(3, 9, 200001)
+    t = a0 / ((1 + 1j * f / 10e3) * (1 + 1j * f / f2))
+    k = np.argmax(np.abs(t) < 1)
+    return f[k] / 1e6, 180 + np.degrees(np.angle(t[k]))
+
+
+@pytest.mark.parametrize("a0,f2", [(100, 2e6), (300, 400e3)])
+def test_stb_known_loop(a0, f2):
+    fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=a0, f2=f2), keep={"vinj", "iinj"})
+    assert not failed(out, rc), out[-2000:]
+    ugf, pm = two_pole(a0, f2)
+    assert fig["split_t_1k"] == pytest.approx(a0 / abs(1 + 1j * 1e3 / 10e3), rel=1e-3)
+    assert fig["split_ugf_mhz"] == pytest.approx(ugf, rel=0.01)
+    assert fig["split_pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert fig["stb_in_mv"] == pytest.approx(200, abs=0.01)
+
+
+def test_stb_no_crossing_fails_the_row():
+    # A loop gain below 1 everywhere has no crossover: the figure is -999, which fails the row.
+    fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=0.5, f2=2e6), keep={"vinj", "iinj"})
+    assert fig["split_pm_deg"] == -999

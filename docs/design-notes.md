@@ -112,3 +112,7 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   every junction) at 3.3 V is itself about 2 nA, and with nearly every device off it dominates the
   disabled circuit. Fix: gmin = 1e-15 S in the configuration's options; the operating point
   converges directly and idd_off reads 0.06 nA at tt, 2.9 nA at fast (supply bench).
+- **A figure named for DC that was read at 1 kHz.** Symptom: the test of the stb measurement on a
+  known two-pole loop (tests/test_bench_measures.py) read 99.50 where the loop's DC gain was 100.
+  Cause: the figure was |T| at the sweep's first point, 1 kHz, beside a 10 kHz pole. Fix: the
+  figure is named split_t_1k, and the test expects |T(1 kHz)|.
