@@ -22,8 +22,8 @@ for kind, net in [('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),
     sch.port(kind, net)
 
 
-def n(name, D, G, S, w, l, m, c=''): sch.nmos(name, D, G, S, w, l, m, comment='%s: %s' % (name, c) if c else '')
-def p(name, D, G, S, w, l, m, c=''): sch.pmos(name, D, G, S, w, l, m, comment='%s: %s' % (name, c) if c else '')
+n = sch.n
+p = sch.p
 
 
 n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
@@ -46,26 +46,14 @@ p('MPBC', 'DB', 'VCP', 'SB', '8u', '1u', 1, 'cascode of the DB diode, 6 uA')
 p('MPFBC', 'O_FB', 'VCP', 'SPFB', '8u', '1u', 1, 'O_FB P cascode')
 p('MPHPC', 'O_HP', 'VCP', 'SPHP', '8u', '1u', 1, 'O_HP P cascode')
 order = 'DFHHFDDFHHFD'
-cnt = {'D': 0, 'F': 0, 'H': 0}
-p('MPDUM1', 'VDD', 'VDD', 'VDD', *MP, 1, 'dummy, array end')
-for u in order:
-    cnt[u] += 1
-    drain = {'D': 'SB', 'F': 'SPFB', 'H': 'SPHP'}[u]
-    c = {'D': 'DB diode unit', 'F': 'O_FB P unit', 'H': 'O_HP P unit'}[u]
-    p('MP%s%d' % (u, cnt[u]), drain, 'DB', 'VDD', *MP, 1, c + ', 2u/5u at 1.4 uA' if cnt[u] == 1 else '')
-p('MPDUM2', 'VDD', 'VDD', 'VDD', *MP, 1, 'dummy, array end')
+sch.unit_array('p', 'MP', order, {'D': 'SB', 'F': 'SPFB', 'H': 'SPHP'}, 'DB', MP,
+               {'D': 'DB diode unit', 'F': 'O_FB P unit', 'H': 'O_HP P unit'}, ', 2u/5u at 1.4 uA', 'VDD')
 # N side: NA fed by P(A) x1 and 4 uA from VBP
 n('MNAC', 'NA', 'VCN', 'TA', '4u', '1u', 1, 'cascode of the NA diode, 6 uA')
 n('MNFBC', 'O_FB', 'VCN', 'TNFB', '4u', '1u', 1, 'O_FB N cascode')
 n('MNHPC', 'O_HP', 'VCN', 'TNHP', '4u', '1u', 1, 'O_HP N cascode')
-cnt = {'D': 0, 'F': 0, 'H': 0}
-n('MNDUM1', 'VSS', 'VSS', 'VSS', *MN, 1, 'dummy, array end')
-for u in order:
-    cnt[u] += 1
-    drain = {'D': 'TA', 'F': 'TNFB', 'H': 'TNHP'}[u]
-    c = {'D': 'NA diode unit', 'F': 'O_FB N unit', 'H': 'O_HP N unit'}[u]
-    n('MN%s%d' % (u, cnt[u]), drain, 'NA', 'VSS', *MN, 1, c + ', 1u/16u at 1.4 uA, gm/ID 2.9' if cnt[u] == 1 else '')
-n('MNDUM2', 'VSS', 'VSS', 'VSS', *MN, 1, 'dummy, array end')
+sch.unit_array('n', 'MN', order, {'D': 'TA', 'F': 'TNFB', 'H': 'TNHP'}, 'NA', MN,
+               {'D': 'NA diode unit', 'F': 'O_FB N unit', 'H': 'O_HP N unit'}, ', 1u/16u at 1.4 uA, gm/ID 2.9', 'VSS')
 # bias
 n('MVB', 'VBP', 'IB', 'VSS', '1u', '5u', 1, 'VBP sink: 1 uA from IB')
 p('MVBD', 'VBP', 'VBP', 'VDD', '1u', '5u', 2, 'VBP diode, 1 uA')

@@ -27,8 +27,8 @@ for kind, net in [('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),
     sch.port(kind, net)
 
 
-def n(name, D, G, S, w, l, m, c=''): sch.nmos(name, D, G, S, w, l, m, comment='%s: %s' % (name, c) if c else '')
-def p(name, D, G, S, w, l, m, c=''): sch.pmos(name, D, G, S, w, l, m, comment='%s: %s' % (name, c) if c else '')
+n = sch.n
+p = sch.p
 
 
 n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')

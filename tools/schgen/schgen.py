@@ -66,6 +66,27 @@ class Schematic:
         self._add('pmos', name, {'D': d, 'G': g, 'S': s, 'B': b},
                   'l=%s w=%s ng=1 m=%s model=sg13_hv_pmos spiceprefix=X' % (l, w, m), comment)
 
+    def n(self, name, d, g, s, w, l, m=1, c=''):
+        """An sg13_hv_nmos whose comment reads 'NAME: c' (no text when c is empty)."""
+        self.nmos(name, d, g, s, w, l, m, comment='%s: %s' % (name, c) if c else '')
+
+    def p(self, name, d, g, s, w, l, m=1, c=''):
+        """An sg13_hv_pmos whose comment reads 'NAME: c' (no text when c is empty)."""
+        self.pmos(name, d, g, s, w, l, m, comment='%s: %s' % (name, c) if c else '')
+
+    def unit_array(self, kind, prefix, order, drains, gate, size, labels, first_note, rail):
+        """One row of matched unit devices in ORDER (letters), each unit its own instance (its own
+        mismatch draw), with a dummy at each end tied off to RAIL. drains/labels map letter ->
+        drain net / comment; the first unit of each letter carries FIRST_NOTE after its label."""
+        add = self.p if kind == 'p' else self.n
+        add(prefix + 'DUM1', rail, rail, rail, *size, 1, 'dummy, array end')
+        count = {}
+        for u in order:
+            count[u] = count.get(u, 0) + 1
+            add('%s%s%d' % (prefix, u, count[u]), drains[u], gate, rail, *size, 1,
+                labels[u] + first_note if count[u] == 1 else '')
+        add(prefix + 'DUM2', rail, rail, rail, *size, 1, 'dummy, array end')
+
     def rppd(self, name, p, m_, w, l, m=1, body='VSS', comment=''):
         self._add('rppd', name, {'P': p, 'M': m_},
                   'w=%s l=%s model=rppd body=%s b=0 m=%s spiceprefix=X' % (w, l, body, m), comment)

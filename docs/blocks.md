@@ -27,7 +27,8 @@ design target at the typical corner (tt, 3.3 V, 27 °C) unless it says otherwise
   rppd wcs).
 - The gm-defining device of khn_bias (the unit NMOS of its constant-gm core) is the same geometry
   at the same current density as one device of each OTA's input pair, so that gm tracks 1/R.
-  Unit device: sg13_hv_nmos W = 2 µm, L = 5 µm at 2.0 µA (gm ≈ 11.5 µS, gm/ID ≈ 5.8, at tt).
+  Unit device: sg13_hv_nmos W = 2 µm, L = 5 µm at 2.0 µA (an OTA built on it reads gm = 11.44 µS at
+  tt: bench ota5_ac, `make blocks`).
 - VREF ≈ 1.5 V (1.4 to 1.7 V at slow and 3.0 V): gates only, no DC load, no signal current.
 - PD = VDD and PDB = VSS while EN = 0; PD = VSS, PDB = VDD while EN = 1. PD and PDB are logic
   levels from HV inverters in khn_bias. In power-down every block turns its currents off (PMOS
