@@ -34,7 +34,7 @@ IINJ 0 lbb dc 0 ac 0
 XC1 out1 0 cap_cmim w=70u l=70u m=1
 EVR vrc 0 vref 0 1
 RX1 vrc out1 200k
-XH vdd 0 out2 xap hp vref ibh pd pdb khn_hpsum
+XH vdd 0 out2 hp vref ibh pd pdb khn_hpsum
 VHPM hp hpd 0
 XMHP hpd hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMHT twin hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1

@@ -8,9 +8,9 @@ xbias VDD VSS EN TRIM2 TRIM1 TRIM0 VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB khn_bia
 * (ports LBA and LBB, where the stability bench breaks it)
 xsplit VDD VSS IN X1 XHP IB_SPLIT PD PDB LB LB khn_split
 * the core: both OTAs with C1 and C2
-xcore VDD VSS X1 XHP XAP LP BP VREF IB5 IB3 PD PDB khn_core
-* HP summing node and the parked AP sink
-xhpsum VDD VSS XHP XAP HP VREF IB_HPSUM PD PDB khn_hpsum
+xcore VDD VSS X1 XHP LP BP VREF IB5 IB3 PD PDB khn_core
+* HP summing node
+xhpsum VDD VSS XHP HP VREF IB_HPSUM PD PDB khn_hpsum
 * Estimated wire loads: XHP joins three blocks (about 200 um), the outputs run to the pads'
 * side of the block (about 100 um each), IN to its pad (about 100 um).
 xwhp XHP VSS cparasitic C=25f

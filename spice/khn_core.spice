@@ -5,9 +5,9 @@
 * Capacitors: cap_cmim unit cells, each its own instance (a common-centroid array once drawn):
 * C2 = 2 units, C1 = 8 units. Unit 25 um x 25 um = 0.9375 pF of area + 4 fF of edge.
 * gm2/C2 = 2pi*988 kHz (architecture, section 4) with gm ~ 11.5 uS needs C2 ~ 1.85 pF.
-.subckt khn_core VDD VSS X1 XHP XAP LP BP VREF IB5 IB3 PD PDB
-* OTA5: INP = X1, INN = VREF; O_INT -> X2, O_FB -> X1, O_BP -> BP, O_HP -> XHP, O_AP -> XAP
-xota5 VDD VSS X1 VREF X2 X1 BP XHP XAP IB5 PD PDB khn_ota5
+.subckt khn_core VDD VSS X1 XHP LP BP VREF IB5 IB3 PD PDB
+* OTA5: INP = X1, INN = VREF; O_INT -> X2, O_FB -> X1, O_BP -> BP, O_HP -> XHP
+xota5 VDD VSS X1 VREF X2 X1 BP XHP IB5 PD PDB khn_ota5
 * OTA3: INP = X2, INN = VREF; O_FB -> X1, O_LP -> LP, O_HP -> XHP
 xota3 VDD VSS X2 VREF X1 LP XHP IB3 PD PDB khn_ota3
 * C2 on X2: two units

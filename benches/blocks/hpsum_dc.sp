@@ -19,7 +19,7 @@ RPDB pdb0 pdb 1k
 IX 0 xhp dc 0 ac 1
 CXHP xhp 0 0.3p
 ICL xhp 0 dc 0 pulse(0 8u 30u 100n 100n 10u 100u)
-X1 vdd 0 xhp xap hp vref ib pd pdb khn_hpsum
+X1 vdd 0 xhp hp vref ib pd pdb khn_hpsum
 VHPM hp hpd 0
 XMHP hpd hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMHT twin hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
@@ -31,9 +31,7 @@ VTWM tw0 twin 0
 op
 let xhp_mv = (v(xhp)-v(vref))*1000
 let ihp_ua = i(vhpm)*1e6
-let xap_mv = (v(xap)-v(vref))*1000
 echo "xhp_vref_mv = $&xhp_mv"
-echo "xap_vref_mv = $&xap_mv"
 echo "hp_dc_ua = $&ihp_ua"
 ac dec 20 1k 10meg
 let rin = mag(v(xhp))

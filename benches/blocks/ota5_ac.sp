@@ -1,6 +1,6 @@
 khn_ota5 bench: gm, gains, phase lag and DC residue of every output, Rout at O_INT, supply current
 * IB is fed from a 2.0 uA current source (from its own supply) until khn_bias is in the bench.
-* INN is VREF = 1.5 V; INP = 1.5 V DC plus AC. O_INT, O_FB, O_HP, O_AP go into nodes held at VREF;
+* INN is VREF = 1.5 V; INP = 1.5 V DC plus AC. O_INT, O_FB, O_HP go into nodes held at VREF;
 * O_BP goes into an NMOS diode (W 4u L 2u). Each through a 0 V source that reads its current
 * (i(V...) > 0: current into the node). PD/PDB from sources through 1 kohm, 10 ns edges:
 * enabled to 30 us, disabled after; pd_int_ua is the current the PD switch sinks at O_INT (held at VREF).
@@ -12,12 +12,11 @@ VIBS VIBS 0 {vdd}
 IIB VIBS IB 2u
 VREF VREF 0 1.5
 VINP INP 0 DC 1.5 AC 1
-XU VDD VSS INP VREF O_INT O_FB O_BP O_HP O_AP IB PD PDB khn_ota5
+XU VDD VSS INP VREF O_INT O_FB O_BP O_HP IB PD PDB khn_ota5
 VOINT O_INT VR1 DC 0 AC 0
 VR1 VR1 0 1.5
 VOFB O_FB VREF 0
 VOHP O_HP VREF 0
-VOAP O_AP VREF 0
 VOBP O_BP LBP 0
 XLBP LBP LBP VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 VPD PDS 0 PWL(0 0 30u 0 30.01u {vdd})
@@ -32,15 +31,12 @@ let dc_fb_na = i(vofb)*1e9
 echo "dc_fb_na = $&dc_fb_na"
 let dc_hp_na = i(vohp)*1e9
 echo "dc_hp_na = $&dc_hp_na"
-let dc_ap_na = i(voap)*1e9
-echo "dc_ap_na = $&dc_ap_na"
 let dc_bp_ua = i(vobp)*1e6
 echo "dc_bp_ua = $&dc_bp_ua"
 ac lin 1 5k 5k
 let gint = real(i(voint))
 let gfb = real(i(vofb))
 let ghp = real(i(vohp))
-let gap = real(i(voap))
 let gbp = real(i(vobp))
 let gm_int_us = gint*1e6
 echo "gm_int_us = $&gm_int_us"
@@ -48,8 +44,6 @@ let gm_fb_us = gfb*1e6
 echo "gm_fb_us = $&gm_fb_us"
 let gm_hp_us = ghp*1e6
 echo "gm_hp_us = $&gm_hp_us"
-let gm_ap_us = gap*1e6
-echo "gm_ap_us = $&gm_ap_us"
 let gm_bp_us = gbp*1e6
 echo "gm_bp_us = $&gm_bp_us"
 let b11 = -gfb/gint
@@ -58,8 +52,6 @@ let b14 = -ghp/gint
 echo "b14 = $&b14"
 let b13 = gbp/gint
 echo "b13 = $&b13"
-let bap = -gap/gint
-echo "bap = $&bap"
 let b14_b11_pct = (ghp/gfb-1)*100
 echo "b14_b11_pct = $&b14_b11_pct"
 ac lin 1 500k 500k
@@ -71,8 +63,6 @@ let lag_hp_deg = -cph(-i(vohp))*180/pi
 echo "lag_hp_deg = $&lag_hp_deg"
 let lag_bp_deg = -cph(i(vobp))*180/pi
 echo "lag_bp_deg = $&lag_bp_deg"
-let lag_ap_deg = -cph(-i(voap))*180/pi
-echo "lag_ap_deg = $&lag_ap_deg"
 alter @vinp[acmag] = 0
 alter @voint[acmag] = 1
 ac lin 1 5k 5k

@@ -19,11 +19,11 @@ notes = ['khn_ota5: OTA of the BP integrator. Diode-loaded NMOS pair, every outp
          'Units: mirror unit = 0.5u/1u at 0.1 uA; a PMOS or NMOS diode of 20 units carries 2 uA = gain 1.',
          'O_INT + = P(A)20 + N(B)20. O_FB - = O_HP - = P(B)K + N(A)K with K = %d: b11 = b14 = %.2f.' % (K, K/20.),
          'O_BP + = P(A)32 - N(B)8: signal 1.6i + 0.4i = 2i, DC 3.2 - 0.8 = 2.4 uA sourced for its load.',
-         'O_AP - = P(B)20 + N(A)20 (parked). PD high: all gates to their rail, O_INT to VSS.',
+         'PD high: all gates to their rail, O_INT to VSS.',
          'NMOS diodes NA, NB: 20 units fed 1:1 (2 uA), not 5 units at 0.5 uA copied x4: their noise and the feeds\' reaches the outputs at half (BP noise at tt 8.3 -> 4.8 nA with the bias VREF cap).']
 sch = Schematic('khn_ota5', title='khn_ota5', notes=notes, dx=700, dy=200, rows=20)
 for kind, net in [('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),('opin','O_INT'),('opin','O_FB'),
-                  ('opin','O_BP'),('opin','O_HP'),('opin','O_AP'),('ipin','IB'),('ipin','PD'),('ipin','PDB')]:
+                  ('opin','O_BP'),('opin','O_HP'),('ipin','IB'),('ipin','PD'),('ipin','PDB')]:
     sch.port(kind, net)
 
 
@@ -57,8 +57,6 @@ pout('FB', 'DB', 'O_FB', K, 'O_FB -: P(B) x K/20, K steps of 0.05; K = 26 gives 
 nout('FB', 'NA', 'O_FB', K, 'O_FB -: N(A) x K/20')
 pout('HP', 'DB', 'O_HP', K, 'O_HP -: same units as O_FB')
 nout('HP', 'NA', 'O_HP', K, 'O_HP -: N(A) x K/20')
-pout('AP', 'DB', 'O_AP', 20, 'O_AP - parked: P(B) x1')
-nout('AP', 'NA', 'O_AP', 20, 'O_AP -: N(A) x1')
 pout('BP', 'DA', 'O_BP', 32, 'O_BP +: P(A) x1.6')
 nout('BP', 'NB', 'O_BP', 8, 'O_BP +: N(B) x0.4; net DC 2.4 uA sourced')
 # cascode gate bias
