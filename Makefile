@@ -60,3 +60,9 @@ main: netlists
 BLOCK_BENCHES := bias_dc split_dc hpsum_dc ota5_ac ota3_ac
 blocks: netlists
 	signoff sim signoff/khn_biquad.toml $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
+
+# layout: draw khn_core with Magic's IHP device generators (layout/khn_core.tcl) into build/gds/.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/khn_core.tcl

@@ -2,7 +2,7 @@
 * Loop (architecture, section 1): X1 -> OTA5 -> X2 (C2) -> OTA3 -> X1 (C1).
 *   sC1*V1 = I(X1) - b11*gm1*V1 - b21*gm2*V2,   sC2*V2 = b12*gm1*V1
 *   f0 = sqrt(gm1*gm2/(C1*C2))/2pi,  Q = sqrt(C1*gm2/(C2*gm1)),  C1 = 4*C2 sets Q = 2.
-* Capacitors: cap_cmim unit cells, each its own instance (a common-centroid array once drawn):
+* Capacitors: cap_cmim unit cells, each its own instance, in the common-centroid array of layout/khn_core.tcl:
 * C2 = 2 units, C1 = 8 units. Unit 25 um x 25 um = 0.9375 pF of area + 4 fF of edge.
 * gm2/C2 = 2pi*988 kHz (architecture, section 4) with gm ~ 11.5 uS needs C2 ~ 1.85 pF.
 .subckt khn_core VDD VSS X1 XHP LP BP VREF IB5 IB3 PD PDB
@@ -22,8 +22,4 @@ xc1e X1 VSS cap_cmim w=24.3u l=24.3u m=1
 xc1f X1 VSS cap_cmim w=24.3u l=24.3u m=1
 xc1g X1 VSS cap_cmim w=24.3u l=24.3u m=1
 xc1h X1 VSS cap_cmim w=24.3u l=24.3u m=1
-* Estimated wire loads until the core is drawn and extracted: X1 and X2 each run across the
-* capacitor array and to both OTAs (about 150 um of Metal2 at ~0.1 fF/um, plus vias).
-xw1 X1 VSS cparasitic C=20f
-xw2 X2 VSS cparasitic C=15f
 .ends khn_core
