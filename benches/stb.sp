@@ -8,7 +8,8 @@ stb: khn_split regulation loop gain, Tian's double injection at the loop-break p
 * VINJ (0 V, series) and IINJ (shunt into LBB); two .ac runs, 1 kHz to 1 GHz.
 * Tv = -V(LBA)/V(LBB) with the voltage injected; Ti = i(VINJ)/(1 - i(VINJ)) with 1 A injected;
 * T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian et al., the general double injection).
-* split_pm_deg = 180 + phase(T) at the first |T| = 1 crossing, from the vectors; -999 if none.
+* split_pm_deg = 180 + phase(T) at the first |T| = 1 crossing, from the vectors, wrapped into
+* (-180, 180]; -999 if there is no crossing or T is not positive at 1 kHz.
 
 VDD vdd 0 {vdd}
 VEN en0 0 {vdd}
@@ -79,7 +80,16 @@ while k < n
   end
   let k = k + 1
 end
+* A loop whose gain is not positive at the lowest frequency feeds back positively: no margin
 let t1k = tm[0]
+if real(t[0]) <= 0
+  let pm = -999
+  let ugf = -999
+end
+* wrap the margin into (-180, 180]
+if pm > -999
+  let pm = pm - 360 * ceil((pm - 180) / 360)
+end
 echo "split_t_1k = $&t1k"
 echo "split_pm_deg = $&pm"
 echo "split_ugf_mhz = $&ugf"

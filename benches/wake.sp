@@ -8,11 +8,29 @@ khn_biquad wake: settling from EN with zero signal input
 * Watched: I(VDD); the LP, BP and HP load currents; each khn_bias output (IB_SPLIT, IB5, IB3,
 * IB_HPSUM, read in their output cascodes); the splitter's input branch (its common gate); the
 * tail of each OTA. The inner currents are read as device currents of the schematics' devices.
+* A current that settles far from where it belongs (a branch that never turns on) is caught too:
+* each final value must lie within +-10% of the same current at the enabled operating point (an
+* .op at full VDD with EN high, the sources' dc values); else wake_us = 999 and wake_dead counts
+* the currents that missed.
 .include fixture.spice
-vdd VDD 0 pwl(0 0 5u {vdd})
-ven en_drv 0 pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0 110u 0 110.01u {vdd})
+vdd VDD 0 dc {vdd} pwl(0 0 5u {vdd})
+ven en_drv 0 dc {vdd} pwl(0 0 20u 0 20.01u {vdd} 80u {vdd} 80.01u 0 110u 0 110.01u {vdd})
 isig 0 IN dc 0
 .control
+* enabled operating point
+op
+let ib_split = @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids]
+let ib_5 = @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids]
+let ib_3 = @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids]
+let ib_hpsum = @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids]
+let i_split = @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids]
+let i_tail5 = @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids]
+let i_tail3 = @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
+set opvals = ( )
+foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
+  let x = $sig
+  set opvals = ( $opvals $&x )
+end
 save i(vdd) i(vilp) i(vibp) i(vihp) @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids] @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids] @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids] @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
 tran 10n 170u 0 20n uic
 let ib_split = @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids]
@@ -25,7 +43,11 @@ let i_tail3 = @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
 linearize i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
 let wake1 = 0
 let wake2 = 0
+let dead = 0
+let k = 0
 foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
+  let k = k + 1
+  set k = $&k
   let y = $sig
   let wf1 = (time ge 70u) and (time lt 80u)
   let f1 = mean(y * wf1) / mean(wf1)
@@ -35,6 +57,13 @@ foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i
   let f2 = mean(y * wf2) / mean(wf2)
   let out2 = (time ge 110u) and (time lt 170u) and (abs(y - f2) gt 0.01 * abs(f2))
   let last2 = vecmax(out2 * time) - 110u
+  * final values against the enabled operating point
+  let iop = $opvals[$k]
+  let miss = (abs(f1 - iop) gt 0.1 * abs(iop)) or (abs(f2 - iop) gt 0.1 * abs(iop))
+  if miss
+    echo "wake: $sig ends at $&f1 and $&f2, enabled operating point $&iop"
+  end
+  let dead = dead + miss
   if last1 > wake1
     let wake1 = last1
   end
@@ -48,6 +77,10 @@ let wake_us = wake1_us
 if wake2_us > wake1_us
   let wake_us = wake2_us
 end
+if dead > 0
+  let wake_us = 999
+end
+echo "wake_dead = $&dead"
 echo "wake1_us = $&wake1_us"
 echo "wake2_us = $&wake2_us"
 echo "wake_us = $&wake_us"

@@ -145,6 +145,16 @@ def test_wake_worst_of_two(ta, tb, tc):
     assert fig["wake1_us"] == pytest.approx(max(ta, tc, 1), abs=0.05)
     assert fig["wake2_us"] == pytest.approx(max(tb, tc, 1), abs=0.05)
     assert fig["wake_us"] == pytest.approx(max(ta, tb, tc, 1), abs=0.05)
+    assert fig["wake_dead"] == 0
+
+
+def test_wake_dead_branch_fails():
+    # The OTA3 tail never turns on: its current never leaves +-1% of a final value near zero,
+    # so only the check against the enabled operating point catches it.
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=5, tb=8, tc=1000))
+    assert not failed(out, rc), out[-2000:]
+    assert fig["wake_dead"] == 1
+    assert fig["wake_us"] == 999
 
 
 # ---- supply: window averages, sign of the supply current ----
@@ -231,3 +241,11 @@ def test_stb_no_crossing_fails_the_row():
     # A loop gain below 1 everywhere has no crossover: the figure is -999, which fails the row.
     fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=0.5, f2=2e6), keep={"vinj", "iinj"})
     assert fig["split_pm_deg"] == -999
+
+
+def test_stb_positive_feedback_fails_the_row():
+    # The second stage's sign reversed: the loop gain is negative at low frequency, so the loop
+    # feeds back positively and has no phase margin, whatever its phase at the crossover.
+    fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=-100, f2=2e6), keep={"vinj", "iinj"})
+    assert fig["split_pm_deg"] == -999
+    assert fig["split_ugf_mhz"] == -999
