@@ -135,6 +135,41 @@ def test_ac_no_peak_fails():
     assert "bp_q" not in fig
 
 
+# ---- core_ac: the same measurements on khn_core alone (X2 read as xdut.x2, VREF at the top) ----
+
+def core_case(tmp, edit=lambda text: text):
+    """The known biquad with its nodes named as the core bench reads them."""
+    circuit = (CASES / "ac_biquad.sp").read_text()
+    circuit = circuit.replace("xdut.xcore.x2", "xdut.x2").replace("xdut.vref", "vref")
+    case = Path(tmp) / "core_biquad.sp"
+    case.write_text(edit(circuit))
+    return os.path.relpath(case, CASES)
+
+
+@pytest.mark.parametrize("f0,q,kbp,x2off", [(500e3, 2.0, 1.0, 0.012), (380e3, 4.0, 2.0, -0.007)])
+def test_core_ac_known_biquad(f0, q, kbp, x2off):
+    with tempfile.TemporaryDirectory() as tmp:
+        fig, out, rc = run_bench("core_ac.sp", core_case(tmp), dict(f0=f0, q=q, kbp=kbp, x2off=x2off),
+                                 keep=set())
+    assert not failed(out, rc), out[-2000:]
+    bp5, _, lp5 = biquad(5e3, f0, q, kbp)
+    assert fig["bp_f0_khz"] == pytest.approx(f0 / 1e3, rel=2e-3)
+    assert fig["bp_q"] == pytest.approx(q, rel=1e-2)
+    assert fig["bp_peak_db"] == pytest.approx(20 * math.log10(kbp), abs=0.02)
+    assert fig["bp_5k_db"] == pytest.approx(20 * math.log10(abs(bp5)), abs=0.02)
+    assert fig["lp_5k_db"] == pytest.approx(20 * math.log10(abs(lp5)), abs=0.01)
+    assert fig["x2_offset_mv"] == pytest.approx(x2off * 1e3, abs=0.01)
+
+
+def test_core_ac_missing_bp_fails():
+    # The BP reading source is gone: no BP figure may be printed.
+    with tempfile.TemporaryDirectory() as tmp:
+        case = core_case(tmp, lambda text: text.replace("vibp bpn 0 0", "rbpx bpn 0 1"))
+        fig, out, rc = run_bench("core_ac.sp", case, dict(f0=5e5, q=2, kbp=1, x2off=0), keep=set())
+    assert failed(out, rc)
+    assert "bp_f0_khz" not in fig and "bp_5k_db" not in fig
+
+
 # ---- wake: the worse of two wakes, in both orders ----
 
 @pytest.mark.parametrize("ta,tb,tc", [(5, 8, 2), (8, 5, 2), (3, 0.5, 2), (3, 4, 9.5)])
