@@ -1,5 +1,6 @@
-khn_ota3 bench: gm, gains, phase lag and DC residue of every output, Rout at O_FB, supply current
-* IB is fed from a 2.0 uA current source (from its own supply) until khn_bias is in the bench.
+khn_ota3 bench: gm, gains, phase lag and DC residue of every output, Rout at O_FB, saturation margin, supply current
+* IB is fed from a current source (from its own supply), 2.0 uA unless the parameter ib is set;
+* the corners' bias spans about 1.5 to 2.4 uA. VREF is the parameter vref (1.5 V; 1.35 to 1.75 V).
 * INN is VREF = 1.5 V; INP = 1.5 V DC plus AC. O_FB and O_HP go into nodes held at VREF, O_LP into
 * an NMOS diode (W 4u L 2u), each through a 0 V source that reads its current (i(V...) > 0: current
 * into the node). PD/PDB from sources through 1 kohm, 10 ns edges: enabled to 30 us, disabled after.
@@ -9,12 +10,13 @@ VDDS VDDS 0 {vdd}
 VMEAS VDDS VDD 0
 VSS VSS 0 0
 VIBS VIBS 0 {vdd}
-IIB VIBS IB 2u
-VREF VREF 0 1.5
-VINP INP 0 DC 1.5 AC 1
+.param ib=2u vref=1.5
+IIB VIBS IB {ib}
+VREF VREF 0 {vref}
+VINP INP 0 DC {vref} AC 1
 XU VDD VSS INP VREF O_FB O_LP O_HP IB PD PDB khn_ota3
 VOFB O_FB VR1 DC 0 AC 0
-VR1 VR1 0 1.5
+VR1 VR1 0 {vref}
 VOHP O_HP VREF 0
 VOLP O_LP LLP 0
 XLLP LLP LLP VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
@@ -32,8 +34,21 @@ let dc_lp_ua = i(volp)*1e6
 echo "dc_lp_ua = $&dc_lp_ua"
 let vcn = v(xu.vcn)
 echo "vcn_v = $&vcn"
-let vcp = v(xu.vcp)
+let vcp = v(xu.vcpa)
 echo "vcp_v = $&vcp"
+* least saturation margin (vds - vdss) of the mirrors and cascodes, and the device that has it
+let smin = 10
+set sdev = none
+foreach dev xmpa.nsg13_hv_pmos xmpac.nsg13_hv_pmos xmpfd.nsg13_hv_pmos xmpfdc.nsg13_hv_pmos xmplp.nsg13_hv_pmos xmplpc.nsg13_hv_pmos xmx.nsg13_hv_pmos xmpbc.nsg13_hv_pmos xmpfbc.nsg13_hv_pmos xmphpc.nsg13_hv_pmos xmpd1.nsg13_hv_pmos xmpf1.nsg13_hv_pmos xmph1.nsg13_hv_pmos xmt.nsg13_hv_nmos xmxs.nsg13_hv_nmos xmnac.nsg13_hv_nmos xmnfbc.nsg13_hv_nmos xmnhpc.nsg13_hv_nmos xmnd1.nsg13_hv_nmos xmnf1.nsg13_hv_nmos xmnh1.nsg13_hv_nmos
+  let m = @n.xu.{$dev}[vds] - @n.xu.{$dev}[vdss]
+  if m < smin
+    let smin = m
+    set sdev = $dev
+  end
+end
+let sat_margin_mv = smin * 1000
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "least margin: $sdev"
 ac lin 1 5k 5k
 let gfb = real(i(vofb))
 let ghp = real(i(vohp))

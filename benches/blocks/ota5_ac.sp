@@ -1,5 +1,6 @@
-khn_ota5 bench: gm, gains, phase lag and DC residue of every output, Rout at O_INT, supply current
-* IB is fed from a 2.0 uA current source (from its own supply) until khn_bias is in the bench.
+khn_ota5 bench: gm, gains, phase lag and DC residue of every output, Rout at O_INT, saturation margin, supply current
+* IB is fed from a current source (from its own supply), 2.0 uA unless the parameter ib is set;
+* the corners' bias spans about 1.5 to 2.4 uA. VREF is the parameter vref (1.5 V; 1.35 to 1.75 V).
 * INN is VREF = 1.5 V; INP = 1.5 V DC plus AC. O_INT, O_FB, O_HP go into nodes held at VREF;
 * O_BP goes into an NMOS diode (W 4u L 2u). Each through a 0 V source that reads its current
 * (i(V...) > 0: current into the node). PD/PDB from sources through 1 kohm, 10 ns edges:
@@ -9,12 +10,13 @@ VDDS VDDS 0 {vdd}
 VMEAS VDDS VDD 0
 VSS VSS 0 0
 VIBS VIBS 0 {vdd}
-IIB VIBS IB 2u
-VREF VREF 0 1.5
-VINP INP 0 DC 1.5 AC 1
+.param ib=2u vref=1.5
+IIB VIBS IB {ib}
+VREF VREF 0 {vref}
+VINP INP 0 DC {vref} AC 1
 XU VDD VSS INP VREF O_INT O_FB O_BP O_HP IB PD PDB khn_ota5
 VOINT O_INT VR1 DC 0 AC 0
-VR1 VR1 0 1.5
+VR1 VR1 0 {vref}
 VOFB O_FB VREF 0
 VOHP O_HP VREF 0
 VOBP O_BP LBP 0
@@ -33,6 +35,19 @@ let dc_hp_na = i(vohp)*1e9
 echo "dc_hp_na = $&dc_hp_na"
 let dc_bp_ua = i(vobp)*1e6
 echo "dc_bp_ua = $&dc_bp_ua"
+* least saturation margin (vds - vdss) of the mirrors and cascodes, and the device that has it
+let smin = 10
+set sdev = none
+foreach dev xmpa.nsg13_hv_pmos xmpac.nsg13_hv_pmos xmpb.nsg13_hv_pmos xmpbc.nsg13_hv_pmos xmpfda.nsg13_hv_pmos xmpfdac.nsg13_hv_pmos xmpfdb.nsg13_hv_pmos xmpfdbc.nsg13_hv_pmos xmpint.nsg13_hv_pmos xmpintc.nsg13_hv_pmos xmpfb.nsg13_hv_pmos xmpfbc.nsg13_hv_pmos xmphp.nsg13_hv_pmos xmphpc.nsg13_hv_pmos xmpbp.nsg13_hv_pmos xmpbpc.nsg13_hv_pmos xmt.nsg13_hv_nmos xmna.nsg13_hv_nmos xmnac.nsg13_hv_nmos xmnb.nsg13_hv_nmos xmnbc.nsg13_hv_nmos xmnint.nsg13_hv_nmos xmnintc.nsg13_hv_nmos xmnfb.nsg13_hv_nmos xmnfbc.nsg13_hv_nmos xmnhp.nsg13_hv_nmos xmnhpc.nsg13_hv_nmos xmnbp.nsg13_hv_nmos
+  let m = @n.xu.{$dev}[vds] - @n.xu.{$dev}[vdss]
+  if m < smin
+    let smin = m
+    set sdev = $dev
+  end
+end
+let sat_margin_mv = smin * 1000
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "least margin: $sdev"
 ac lin 1 5k 5k
 let gint = real(i(voint))
 let gfb = real(i(vofb))

@@ -1,71 +1,101 @@
 """Device table of khn_ota3; writes xschem/khn_ota3.sch.
 
-Usage: python3 tools/schgen/khn_ota3.py
+Usage: python3 tools/schgen/khn_ota3.py [name=value ...]
+  Knobs (defaults are the committed schematic):
+  pf       PMOS finger of the A-side mirrors, w/l in um
+  pu, nu   matched unit of the P and N arrays, w/l in um
+  wire     estimated wire load of each mirror gate net, fF
 """
+import sys
 from pathlib import Path
 
 from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota3.sch'
 
-UP = ('0.5u', '1u')                 # small mirror unit (A side, O_LP), 0.1 uA
-MP = ('2u', '5u'); MN = ('1u', '16u')   # matched units, 1.5 uA each
+K = dict(pf='0.5/2.5', pu='3/5', nu='2/16', wire='25')
+for a in sys.argv[1:]:
+    k, v = a.split('=')
+    assert k in K, 'unknown knob ' + k
+    K[k] = v
+PF = tuple(x + 'u' for x in K['pf'].split('/'))
+MP = tuple(x + 'u' for x in K['pu'].split('/'))
+MN = tuple(x + 'u' for x in K['nu'].split('/'))
+UNIT = ('1u', '5u')
+
 notes = ['khn_ota3: OTA of the LP integrator. Diode-loaded NMOS pair, cascoded mirror outputs.',
          'O_FB - and O_HP - = P(B) + N(A): the matched pair b21, b23. Their diodes DB (PMOS) and NA (NMOS) carry',
          '5.5 uA: 2 uA of the pair plus 3.5 uA of added DC that one device MX carries from DB into NA, so the outputs keep zero DC.',
-         'P array, one row, each unit its own instance: DUM D F H H F D D F H H F D DUM (D diode, F O_FB, H O_HP).',
-         'N array, same order: DUM D F H H F D D F H H F D DUM.',
-         'O_LP + = P(A) x2 + 0.5 uA DC from VBP: 4.5 uA DC sourced for its load. PD high: gates to rails, O_FB to VSS.']
+         'P array, one row, each unit its own instance: DUM D F H H F D D F H H F D DUM (D diode, F O_FB, H O_HP), units %s/%s.' % MP,
+         'N array, same order, units %s/%s.' % MN,
+         'A side: multi-finger devices of %s/%s fingers, 10 fingers at 2 uA. O_LP + = P(A) x2: 4 uA DC sourced for its load.' % PF,
+         'Pair: four unit devices 1u/5u at 1 uA in the order A B B A. PD high: gates to rails, O_FB to VSS.']
 sch = Schematic('khn_ota3', title='khn_ota3', notes=notes, dx=700, dy=200, rows=20)
-for kind, net in [('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),('opin','O_FB'),('opin','O_LP'),
-                  ('opin','O_HP'),('ipin','IB'),('ipin','PD'),('ipin','PDB')]:
+for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 'INN'), ('opin', 'O_FB'),
+                  ('opin', 'O_LP'), ('opin', 'O_HP'), ('ipin', 'IB'), ('ipin', 'PD'), ('ipin', 'PDB')]:
     sch.port(kind, net)
 
+n, p, f = sch.n, sch.p, sch.fingers
 
-n = sch.n
-p = sch.p
-
-
+# input pair and tail
+sch.section('Pair and tail')
 n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
-n('MT', 'TAIL', 'IB', 'VSS', '2u', '5u', 2, 'tail 4 uA = 2 x IB')
-n('M1', 'DA', 'INP', 'TAIL', '2u', '5u', 1, 'pair, unit device at 2 uA: gm 11.5 uS')
-n('M2', 'DB', 'INN', 'TAIL', '2u', '5u', 1, 'pair, INN side')
-# A side: small and fast
-p('MPA', 'SA', 'DA', 'VDD', *UP, 20, 'A-side diode, 20 units at 2 uA')
-p('MPAC', 'DA', 'VCP', 'SA', *UP, 20, 'diode cascode')
-p('MPFD', 'SFD', 'DA', 'VDD', *UP, 20, 'feed of NA: P(A) x1')
-p('MPFDC', 'NA', 'VCP', 'SFD', *UP, 20, '')
-p('MPLP', 'SLP', 'DA', 'VDD', *UP, 40, 'O_LP +: P(A) x2 = 2i signal, 4 uA DC')
-p('MPLPC', 'O_LP', 'VCP', 'SLP', *UP, 40, '')
-# B side: matched PMOS array, diode DB at 6 uA
-p('MX', 'NA', 'VGX', 'DB', '4u', '4u', 1, 'added DC: 3.5 uA out of DB into NA; one device, so the DC and its noise enter both diodes alike and cancel at O_FB, O_HP; low gm/ID: its gm takes little of the DB signal')
-n('MXS', 'VGX', 'IB', 'VSS', '1u', '5u', 1, 'replica sink 1 uA from IB')
-p('MXR1', 'SXR', 'SXR', 'VDD', '1.4u', '5u', 1, 'replica of a DB unit at its density: SXR sits where the MX source sits')
-p('MXR2', 'VGX', 'VGX', 'SXR', '1u', '4u', 1, 'replica of MX at 1/4: MX carries about 3.5 uA')
-p('MPBC', 'DB', 'VCP', 'SB', '8u', '1u', 1, 'cascode of the DB diode, 6 uA')
-p('MPFBC', 'O_FB', 'VCP', 'SPFB', '8u', '1u', 1, 'O_FB P cascode')
-p('MPHPC', 'O_HP', 'VCP', 'SPHP', '8u', '1u', 1, 'O_HP P cascode')
+sch.nmos('MT', 'TAIL', 'IB', 'VSS', '4u', '5u', 1, comment='MT: tail 4 uA = 2 x IB, two fingers of the IB diode', ng=2)
+n('M1A', 'DA', 'INP', 'TAIL', *UNIT, 1, 'pair unit, INP side: 1u/5u at 1 uA as the bias core\'s unit, so gm tracks 1/R')
+n('M2A', 'DB', 'INN', 'TAIL', *UNIT, 1, 'pair unit, INN side')
+n('M2B', 'DB', 'INN', 'TAIL', *UNIT, 1, '')
+n('M1B', 'DA', 'INP', 'TAIL', *UNIT, 1, '')
+
+# A side: fast multi-finger mirrors
+sch.section('A side')
+f('p', 'MPA', 'SA', 'DA', 'VDD', PF, 10, 'A-side diode, 10 fingers at 2 uA')
+f('p', 'MPAC', 'DA', 'VCPA', 'SA', ('1u', '1u'), 4, 'diode cascode, on its own bias VCPA')
+f('p', 'MPFD', 'SFD', 'DA', 'VDD', PF, 10, 'feed of NA: P(A) x1')
+f('p', 'MPFDC', 'NA', 'VCPA', 'SFD', ('1u', '1u'), 4, '')
+f('p', 'MPLP', 'SLP', 'DA', 'VDD', PF, 20, 'O_LP +: P(A) x2 = 2i signal, 4 uA DC for its load (3.1 uA at slow)')
+f('p', 'MPLPC', 'O_LP', 'VCPA', 'SLP', ('1u', '1u'), 8, '')
+
+# B side: matched PMOS array, diode DB at 5.5 uA
+sch.section('B side and matched arrays')
+p('MX', 'NA', 'VGX', 'DB', '12u', '4u', 1, 'added DC: 3.5 uA out of DB into NA; one device, so the DC and its noise enter both diodes alike and cancel at O_FB, O_HP; strong inversion, so its gm takes a third of the DB signal at most, and its Vsg leaves the replica stack room at 3.0 V')
+n('MXS', 'VGX', 'IB', 'VSS', '1u', '10u', 1, 'replica sink 0.5 uA from IB')
+p('MXR1', 'SXR', 'SXR', 'VDD', '1u', '5u', 1, 'replica of a DB unit at its density (0.5 uA in 1u against 1.4 uA in 3u): SXR sits where the MX source sits')
+p('MXR2', 'VGX', 'VGX', 'SXR', '1.5u', '4u', 1, 'replica of MX at 1/8: MX carries about 3.5 uA')
+f('p', 'MPBC', 'DB', 'VCPB', 'SB', ('2u', '1u'), 4, 'cascode of the DB diode, 5.5 uA, on its own bias VCPB')
+f('p', 'MPFBC', 'O_FB', 'VCPB', 'SPFB', ('2u', '1u'), 4, 'O_FB P cascode')
+f('p', 'MPHPC', 'O_HP', 'VCPB', 'SPHP', ('2u', '1u'), 4, 'O_HP P cascode')
 order = 'DFHHFDDFHHFD'
 sch.unit_array('p', 'MP', order, {'D': 'SB', 'F': 'SPFB', 'H': 'SPHP'}, 'DB', MP,
-               {'D': 'DB diode unit', 'F': 'O_FB P unit', 'H': 'O_HP P unit'}, ', 2u/5u at 1.4 uA', 'VDD')
-# N side: NA fed by P(A) x1 and 4 uA from VBP
-n('MNAC', 'NA', 'VCN', 'TA', '4u', '1u', 1, 'cascode of the NA diode, 6 uA')
-n('MNFBC', 'O_FB', 'VCN', 'TNFB', '4u', '1u', 1, 'O_FB N cascode')
-n('MNHPC', 'O_HP', 'VCN', 'TNHP', '4u', '1u', 1, 'O_HP N cascode')
+               {'D': 'DB diode unit', 'F': 'O_FB P unit', 'H': 'O_HP P unit'}, ', %s/%s at 1.4 uA' % MP, 'VDD')
+f('n', 'MNAC', 'NA', 'VCN', 'TA', ('2u', '1u'), 2, 'cascode of the NA diode, 5.5 uA')
+f('n', 'MNFBC', 'O_FB', 'VCN', 'TNFB', ('2u', '1u'), 2, 'O_FB N cascode')
+f('n', 'MNHPC', 'O_HP', 'VCN', 'TNHP', ('2u', '1u'), 2, 'O_HP N cascode')
 sch.unit_array('n', 'MN', order, {'D': 'TA', 'F': 'TNFB', 'H': 'TNHP'}, 'NA', MN,
-               {'D': 'NA diode unit', 'F': 'O_FB N unit', 'H': 'O_HP N unit'}, ', 1u/16u at 1.4 uA, gm/ID 2.9', 'VSS')
-# bias
-n('MVB', 'VBP', 'IB', 'VSS', '1u', '5u', 1, 'VBP sink: 1 uA from IB')
-p('MVBD', 'VBP', 'VBP', 'VDD', '1u', '5u', 2, 'VBP diode, 1 uA')
-p('MPLPX', 'O_LP', 'VBP', 'VDD', '1u', '5u', 1, 'O_LP: 0.5 uA more DC for its load')
-p('MVN1', 'VCN', 'VBP', 'VDD', '1u', '5u', 1, 'VCN source 0.5 uA')
+               {'D': 'NA diode unit', 'F': 'O_FB N unit', 'H': 'O_HP N unit'},
+               ', %s/%s at 1.4 uA: wide against the width draw, long for a low gm/ID' % MN, 'VSS')
+
+# cascode biases
+sch.section('Cascode biases')
+p('MVN1', 'VCN', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCN source: a copy of the VCPA diode, 0.5 uA')
 n('MVN2', 'VCN', 'VCN', 'VCX', '4u', '1u', 1, 'VCN stack top: about a cascode Vgs')
 n('MVN3', 'VCX', 'VCX', 'VSS', *MN, 1, 'VCN stack bottom: a matched unit, VCN tracks its Vgs')
-n('MVP', 'VCP', 'IB', 'VSS', '0.5u', '5u', 1, 'VCP sink: 0.5 uA from IB')
-p('MVP1', 'VCP', 'VCP', 'VDD', '0.5u', '16u', 1, 'VCP diode: VDD - 1.4 V')
+n('MVPA', 'VCPA', 'IB', 'VSS', '0.5u', '5u', 1, 'VCPA sink: 0.5 uA from IB')
+p('MVPA1', 'VCPA', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCPA diode: about VDD - 1.3 V, 0.4 V across the A-side mirrors')
+n('MVPB', 'VCPB', 'IB', 'VSS', '0.5u', '5u', 1, 'VCPB sink: 0.5 uA from IB')
+p('MVPB1', 'VCPB', 'VCPB', 'VDD', '0.5u', '16u', 1, 'VCPB diode: about VDD - 1.6 V, for the P array units')
+
+# power-down switches
+sch.section('Power-down')
 for net in ['IB', 'NA', 'VCN', 'O_FB']:
     n('MSW' + net.replace('_', ''), net, 'PD', 'VSS', '1u', '1u', 1, 'PD: pulls %s to VSS' % net)
-for net in ['DA', 'DB', 'VCP', 'VBP', 'VGX']:
+for net in ['DA', 'DB', 'VCPA', 'VCPB', 'VGX']:
     p('MSP' + net, net, 'PDB', 'VDD', '1u', '1u', 1, 'PDB: pulls %s to VDD' % net)
+
+# wire loads until the core is extracted
+wire = K['wire']
+sch.spice(['xwda DA VSS cparasitic C=%sf' % wire, 'xwdb DB VSS cparasitic C=%sf' % wire,
+           'xwna NA VSS cparasitic C=%sf' % wire, 'xwvcpa VCPA VSS cparasitic C=10f',
+           'xwvcpb VCPB VSS cparasitic C=10f', 'xwvcn VCN VSS cparasitic C=10f', 'xwtail TAIL VSS cparasitic C=5f'],
+          'Estimated wire loads of the gate nets that span the mirror rows, until the core is extracted')
 
 sch.write(OUT)

@@ -1,74 +1,115 @@
 """Device table of khn_ota5; writes xschem/khn_ota5.sch.
 
-Usage: python3 tools/schgen/khn_ota5.py [K]
-  K  O_FB / O_HP units, 20 = gain 1 (default 26, the committed schematic)
+Usage: python3 tools/schgen/khn_ota5.py [name=value ...]
+  Knobs (defaults are the committed schematic):
+  kp, kn   O_FB / O_HP fingers on the P(B) and N(A) side, 10 = gain 1
+  pf       PMOS mirror finger, w/l in um
+  nfa, nfb NMOS mirror finger of the N(A) and N(B) diodes and their copies, w/l in um
+  wire     estimated wire load of each mirror gate net, fF
+  gm       gm1 over gm2: the tail current and the pair's unit width, over those of khn_ota3
 """
-import argparse
+import sys
 from pathlib import Path
 
 from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota5.sch'
 
-ap = argparse.ArgumentParser(description='write xschem/khn_ota5.sch')
-ap.add_argument('K', nargs='?', type=int, default=26, help='O_FB / O_HP units, 20 = gain 1 (default 26)')
-K = ap.parse_args().K   # O_FB / O_HP units (20 = gain 1)
+K = dict(kp='15', kn='16', pf='0.5/2.5', nfa='0.5/8', nfb='0.5/3', wire='25', gm='0.88')
+for a in sys.argv[1:]:
+    k, v = a.split('=')
+    assert k in K, 'unknown knob ' + k
+    K[k] = v
+KP, KN = int(K['kp']), int(K['kn'])
+PF = tuple(x + 'u' for x in K['pf'].split('/'))
+NFA = tuple(x + 'u' for x in K['nfa'].split('/'))
+NFB = tuple(x + 'u' for x in K['nfb'].split('/'))
+GM = float(K['gm'])
+UNIT = ('%gu' % GM, '5u')
+TAIL = '%gu' % (4 * GM)
+ITAIL = 4 * GM
 
-UP = ('0.5u', '1u'); UN = ('0.5u', '1u'); CASI = ('1.5u', '3u')            # unit devices of the mirrors, 0.1 uA each
 notes = ['khn_ota5: OTA of the BP integrator. Diode-loaded NMOS pair, every output a cascoded mirror pair.',
-         'Units: mirror unit = 0.5u/1u at 0.1 uA; a PMOS or NMOS diode of 20 units carries 2 uA = gain 1.',
-         'O_INT + = P(A)20 + N(B)20. O_FB - = O_HP - = P(B)K + N(A)K with K = %d: b11 = b14 = %.2f.' % (K, K/20.),
-         'O_BP + = P(A)32 - N(B)8: signal 1.6i + 0.4i = 2i, DC 3.2 - 0.8 = 2.4 uA sourced for its load.',
-         'PD high: all gates to their rail, O_INT to VSS.',
-         'NMOS diodes NA, NB: 20 units fed 1:1 (2 uA), not 5 units at 0.5 uA copied x4: their noise and the feeds\' reaches the outputs at half (BP noise at tt 8.3 -> 4.8 nA with the bias VREF cap).']
+         'Mirrors: each device is a multi-finger device of identical fingers: %s/%s PMOS, %s/%s for N(A), %s/%s for N(B);'
+         % (PF + NFA + NFB),
+         'a diode is 10 fingers at half the tail current, so a copy of k fingers has gain k/10.',
+         'O_INT + = P(A)10 + N(B)10. O_FB - = O_HP - = P(B)%d + N(A)%d: b11 = b14 = %.2f.' % (KP, KN, (KP + KN) / 20),
+         'O_BP + = P(A)16 - N(B)4: signal 0.8i + 0.2i = i, DC 1.2 x the tail current (2.1 uA) sourced for its load.',
+         'Pair: four unit devices in the order A B B A at the bias core\'s current density.',
+         'PD high: all gates to their rail, O_INT to VSS.']
 sch = Schematic('khn_ota5', title='khn_ota5', notes=notes, dx=700, dy=200, rows=20)
-for kind, net in [('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),('opin','O_INT'),('opin','O_FB'),
-                  ('opin','O_BP'),('opin','O_HP'),('ipin','IB'),('ipin','PD'),('ipin','PDB')]:
+for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 'INN'), ('opin', 'O_INT'),
+                  ('opin', 'O_FB'), ('opin', 'O_BP'), ('opin', 'O_HP'), ('ipin', 'IB'), ('ipin', 'PD'),
+                  ('ipin', 'PDB')]:
     sch.port(kind, net)
 
+n, p, f = sch.n, sch.p, sch.fingers
 
-n = sch.n
-p = sch.p
-
-
+# input pair and tail
+sch.section('Pair and tail')
 n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
-n('MT', 'TAIL', 'IB', 'VSS', '2u', '5u', 2, 'tail 4 uA = 2 x IB')
-n('M1', 'DA', 'INP', 'TAIL', '2u', '5u', 1, 'pair, unit device at 2 uA: gm 11.5 uS, same density as the bias core')
-n('M2', 'DB', 'INN', 'TAIL', '2u', '5u', 1, 'pair, INN side')
-# PMOS diode loads, wide-swing cascoded (diode gate on the cascode drain)
-p('MPA', 'SA', 'DA', 'VDD', *UP, 20, 'A-side diode, 20 units at 2 uA, gm 26 uS: pole near 30 MHz')
-p('MPAC', 'DA', 'VCP', 'SA', *UP, 20, 'diode cascode: diode sees the same Vsd as its copies')
-p('MPB', 'SB', 'DB', 'VDD', *UP, 20, 'B-side diode')
-p('MPBC', 'DB', 'VCP', 'SB', *UP, 20, '')
-def pout(tag, gate, out, m, c='', cas=UP, cc=''):
-    p('MP' + tag, 'S' + tag, gate, 'VDD', *UP, m, c); p('MP' + tag + 'C', out, 'VCP', 'S' + tag, *cas, m, cc)
-def nout(tag, gate, out, m, c='', cas=UN, cc=''):
-    n('MN' + tag, 'T' + tag, gate, 'VSS', *UN, m, c); n('MN' + tag + 'C', out, 'VCN', 'T' + tag, *cas, m, cc)
-# feeds of the NMOS diodes: 20 units = 2 uA each, gain 1 (a 5-unit feed copied x4 made the N paths the largest BP noise)
-pout('FDA', 'DA', 'NA', 20, 'feed of NMOS diode NA, 1 x I(A): the x4 of a 0.25 feed doubled its noise at the outputs')
-pout('FDB', 'DB', 'NB', 20, 'feed of NMOS diode NB, 1 x I(B)')
-n('MNA', 'TNA', 'NA', 'VSS', *UN, 20, 'NMOS diode A, 20 units at 2 uA; copies of 20 units = gain 1; pole 4x higher than 5 units, so less excess phase (K 28 -> 26)')
-n('MNAC', 'NA', 'VCN', 'TNA', *UN, 20, 'diode cascode')
-n('MNB', 'TNB', 'NB', 'VSS', *UN, 20, 'NMOS diode B, 20 units at 2 uA: its noise reaches O_INT and O_BP at gain 1, not 4')
-n('MNBC', 'NB', 'VCN', 'TNB', *UN, 20, '')
-pout('INT', 'DA', 'O_INT', 20, 'O_INT +: P(A) x1', CASI, 'long cascode: Rout at X2')
-nout('INT', 'NB', 'O_INT', 20, 'O_INT +: N(B) x1', CASI, 'long cascode: Rout at X2')
-pout('FB', 'DB', 'O_FB', K, 'O_FB -: P(B) x K/20, K steps of 0.05; K = 26 gives Q 1.98 at tt (phase of the 1:1 N paths)')
-nout('FB', 'NA', 'O_FB', K, 'O_FB -: N(A) x K/20')
-pout('HP', 'DB', 'O_HP', K, 'O_HP -: same units as O_FB')
-nout('HP', 'NA', 'O_HP', K, 'O_HP -: N(A) x K/20')
-pout('BP', 'DA', 'O_BP', 32, 'O_BP +: P(A) x1.6')
-nout('BP', 'NB', 'O_BP', 8, 'O_BP +: N(B) x0.4; net DC 2.4 uA sourced')
+sch.nmos('MT', 'TAIL', 'IB', 'VSS', TAIL, '5u', 1, comment='MT: tail %.2f uA, %.2f x IB: gm1 = %.2f gm2 puts f0 on the centre of the crossings while gm2/C2 sets BP(5k)' % (ITAIL, ITAIL / 2, GM), ng=2)
+n('M1A', 'DA', 'INP', 'TAIL', *UNIT, 1, 'pair unit, INP side: %s/%s at %.2f uA, the bias core\'s current density, so gm tracks 1/R' % (UNIT + (ITAIL / 4,)))
+n('M2A', 'DB', 'INN', 'TAIL', *UNIT, 1, 'pair unit, INN side')
+n('M2B', 'DB', 'INN', 'TAIL', *UNIT, 1, '')
+n('M1B', 'DA', 'INP', 'TAIL', *UNIT, 1, '')
+
+# PMOS diode loads, wide-swing cascoded
+sch.section('PMOS mirrors')
+f('p', 'MPA', 'SA', 'DA', 'VDD', PF, 10, 'A-side diode, 10 fingers at 2 uA: moderate inversion, about 1 % a path and a 13 MHz node pole')
+f('p', 'MPAC', 'DA', 'VCP', 'SA', ('1u', '1u'), 4, 'diode cascode: the diode sees the Vsd of its copies')
+f('p', 'MPB', 'SB', 'DB', 'VDD', PF, 10, 'B-side diode')
+f('p', 'MPBC', 'DB', 'VCP', 'SB', ('1u', '1u'), 4, '')
+
+
+def pout(tag, gate, out, k, c='', cas=('1u', '1u'), cf=4):
+    f('p', 'MP' + tag, 'S' + tag, gate, 'VDD', PF, k, c)
+    f('p', 'MP' + tag + 'C', out, 'VCP', 'S' + tag, cas, cf, '')
+
+
+def nout(tag, gate, out, k, c='', cas=('1u', '1u'), cf=2):
+    f('n', 'MN' + tag, 'T' + tag, gate, 'VSS', NFA if gate == 'NA' else NFB, k, c)
+    f('n', 'MN' + tag + 'C', out, 'VCN', 'T' + tag, cas, cf, '')
+
+
+pout('FDA', 'DA', 'NA', 10, 'feed of NMOS diode NA, 1 x I(A)')
+pout('FDB', 'DB', 'NB', 10, 'feed of NMOS diode NB, 1 x I(B)')
+pout('INT', 'DA', 'O_INT', 10, 'O_INT +: P(A) x1; its cascode is long for Rout at X2, at the W/L of the others', ('3u', '3u'), 4)
+pout('FB', 'DB', 'O_FB', KP, 'O_FB -: P(B) x kp/10; kp and kn set b11 in steps of 0.05')
+pout('HP', 'DB', 'O_HP', KP, 'O_HP -: as O_FB')
+pout('BP', 'DA', 'O_BP', 16, 'O_BP +: P(A) x1.6')
+
+# NMOS diodes and their copies
+sch.section('NMOS mirrors')
+f('n', 'MNA', 'TNA', 'NA', 'VSS', NFA, 10, 'NMOS diode A, 10 fingers at 2 uA; N(A) feeds only O_FB and O_HP, outside the integrator loop, so its fingers are long for matching (b11)')
+f('n', 'MNAC', 'NA', 'VCN', 'TNA', ('1u', '1u'), 2, 'diode cascode')
+f('n', 'MNB', 'TNB', 'NB', 'VSS', NFB, 10, 'NMOS diode B: N(B) carries O_INT inside the loop, so its fingers are short for a high pole')
+f('n', 'MNBC', 'NB', 'VCN', 'TNB', ('1u', '1u'), 2, '')
+nout('INT', 'NB', 'O_INT', 10, 'O_INT +: N(B) x1', ('3u', '3u'), 2)
+nout('FB', 'NA', 'O_FB', KN, 'O_FB -: N(A) x kn/10')
+nout('HP', 'NA', 'O_HP', KN, 'O_HP -: as O_FB')
+f('n', 'MNBP', 'O_BP', 'NB', 'VSS', NFB, 4, 'O_BP +: N(B) x0.4, no cascode: the BP load diode holds O_BP near 0.8 V, below a cascode\'s headroom, and its 50 kohm makes Rout moot')
+
 # cascode gate bias
-p('MVN1', 'VCN', 'DA', 'VDD', *UP, 2, 'VCN source: 2 units of A + 2 of B, 0.4 uA, signal cancels')
-p('MVN2', 'VCN', 'DB', 'VDD', *UP, 2, '')
-n('MVN', 'VCN', 'VCN', 'VSS', '0.5u', '10u', 1, 'VCN diode: about 1.0 V, leaves 0.3 V on the NMOS mirrors')
+sch.section('Cascode biases')
+f('p', 'MVN1', 'VCN', 'DA', 'VDD', PF, 1, 'VCN source: a finger of A and one of B, 0.4 uA, signal cancels')
+f('p', 'MVN2', 'VCN', 'DB', 'VDD', PF, 1, '')
+n('MVN', 'VCN', 'VCN', 'VSS', '0.5u', '16u', 1, 'VCN diode: about 1.2 V, 0.4 V across the NMOS mirrors')
 n('MVP', 'VCP', 'IB', 'VSS', '0.5u', '5u', 1, 'VCP sink: 0.5 uA from IB')
-p('MVP1', 'VCP', 'VCP', 'VDD', '0.5u', '4u', 1, 'VCP diode: VDD - 1.05 V, leaves 0.3 V on the PMOS mirrors')
+p('MVP1', 'VCP', 'VCP', 'VDD', '0.5u', '8u', 1, 'VCP diode: about VDD - 1.3 V, 0.4 V across the PMOS mirrors')
+
 # power-down switches
+sch.section('Power-down')
 for net in ['IB', 'NA', 'NB', 'VCN', 'O_INT']:
     n('MSW' + net.replace('_', ''), net, 'PD', 'VSS', '1u', '1u', 1, 'PD: pulls %s to VSS' % net)
 for net in ['DA', 'DB', 'VCP']:
     p('MSP' + net, net, 'PDB', 'VDD', '1u', '1u', 1, 'PDB: pulls %s to VDD' % net)
+
+# wire loads until the core is extracted
+wire = K['wire']
+sch.spice(['xwda DA VSS cparasitic C=%sf' % wire, 'xwdb DB VSS cparasitic C=%sf' % wire,
+           'xwna NA VSS cparasitic C=%sf' % wire, 'xwnb NB VSS cparasitic C=%sf' % wire,
+           'xwvcp VCP VSS cparasitic C=10f', 'xwvcn VCN VSS cparasitic C=10f', 'xwtail TAIL VSS cparasitic C=5f'],
+          'Estimated wire loads of the gate nets that span the mirror rows, until the core is extracted')
 
 sch.write(OUT)

@@ -7,6 +7,8 @@ the .subckt pin order), then every device with a lab_pin label exactly on each o
 points and its comment as a text beside it. Nets are joined by label names only; no wires.
 
 Pin points of the kit symbols placed at (x, y), rotation 0:
+A code block (spice()) carries raw SPICE lines into the subcircuit, such as estimated wire loads.
+
   sg13_hv_nmos  D (x+20, y-30)  G (x-20, y)  S (x+20, y+30)  B (x+20, y)
   sg13_hv_pmos  S (x+20, y-30)  G (x-20, y)  D (x+20, y+30)  B (x+20, y)
   rppd          P (x, y-30)     M (x, y+30)
@@ -58,13 +60,24 @@ class Schematic:
     def _add(self, kind, name, nets, params, comment):
         self.sections[-1][1].append((kind, name, nets, params, comment))
 
-    def nmos(self, name, d, g, s, w, l, m=1, b='VSS', comment=''):
+    def nmos(self, name, d, g, s, w, l, m=1, b='VSS', comment='', ng=1):
         self._add('nmos', name, {'D': d, 'G': g, 'S': s, 'B': b},
-                  'l=%s w=%s ng=1 m=%s model=sg13_hv_nmos spiceprefix=X' % (l, w, m), comment)
+                  'l=%s w=%s ng=%s m=%s model=sg13_hv_nmos spiceprefix=X' % (l, w, ng, m), comment)
 
-    def pmos(self, name, d, g, s, w, l, m=1, b='VDD', comment=''):
+    def pmos(self, name, d, g, s, w, l, m=1, b='VDD', comment='', ng=1):
         self._add('pmos', name, {'D': d, 'G': g, 'S': s, 'B': b},
-                  'l=%s w=%s ng=1 m=%s model=sg13_hv_pmos spiceprefix=X' % (l, w, m), comment)
+                  'l=%s w=%s ng=%s m=%s model=sg13_hv_pmos spiceprefix=X' % (l, w, ng, m), comment)
+
+    def fingers(self, kind, name, d, g, s, finger, ng, c=''):
+        """One multi-finger device: NG fingers of FINGER = (w, l), written as the total width
+        with ng = NG, as it is drawn (one device, one mismatch draw of its whole area)."""
+        w = '%gu' % (float(finger[0].rstrip('u')) * ng)
+        add = self.pmos if kind == 'p' else self.nmos
+        add(name, d, g, s, w, finger[1], 1, comment='%s: %s' % (name, c) if c else '', ng=ng)
+
+    def spice(self, lines, header=''):
+        """Raw SPICE lines placed inside the subcircuit (an xschem code block), e.g. wire loads."""
+        self.code = getattr(self, 'code', []) + [(header, list(lines))]
 
     def n(self, name, d, g, s, w, l, m=1, c=''):
         """An sg13_hv_nmos whose comment reads 'NAME: c' (no text when c is empty)."""
@@ -129,6 +142,10 @@ class Schematic:
                 if comment:
                     out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (text(comment), x + 120, yy - 20))
             col += max(1, (len(devs) + self.rows - 1) // self.rows)
+        for k, (header, lines) in enumerate(getattr(self, 'code', [])):
+            out.append('C {devices/code_shown.sym} %d %d 0 0 {name=SPICE%d only_toplevel=false value="%s"}'
+                       % (col * self.dx + 100, -200 + 400 * k, k + 1,
+                          text('\n'.join(([('* ' + header)] if header else []) + lines))))
         return out
 
     def write(self, path):
