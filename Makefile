@@ -60,3 +60,9 @@ main: netlists
 BLOCK_BENCHES := bias_dc split_dc hpsum_dc ota5_ac ota3_ac
 blocks: netlists
 	signoff sim signoff/khn_biquad.toml $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
+
+# rules: the project's own check of LU.b (every part of N+ within 20 um of a tie) and the
+# wide-line spacing rules on the core layout.
+.PHONY: rules
+rules:
+	python3 layout/rules.py build/gds/khn_core.gds --cell khn_core
