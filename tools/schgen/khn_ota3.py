@@ -4,7 +4,7 @@ Usage: python3 tools/schgen/khn_ota3.py [name=value ...]
   Knobs (defaults are the committed schematic):
   pf       PMOS finger of the A-side mirrors, w/l in um
   pu, nu   matched unit of the P and N arrays, w/l in um
-  wire     estimated wire load of each mirror gate net, fF
+  wire     estimated wire load of each mirror gate net, fF; 0 leaves every load out (the drawn core)
 """
 import sys
 from pathlib import Path
@@ -93,9 +93,10 @@ for net in ['DA', 'DB', 'VCPA', 'VCPB', 'VGX']:
 
 # wire loads until the core is extracted
 wire = K['wire']
-sch.spice(['xwda DA VSS cparasitic C=%sf' % wire, 'xwdb DB VSS cparasitic C=%sf' % wire,
-           'xwna NA VSS cparasitic C=%sf' % wire, 'xwvcpa VCPA VSS cparasitic C=10f',
-           'xwvcpb VCPB VSS cparasitic C=10f', 'xwvcn VCN VSS cparasitic C=10f', 'xwtail TAIL VSS cparasitic C=5f'],
-          'Estimated wire loads of the gate nets that span the mirror rows, until the core is extracted')
+if float(wire) > 0:
+    sch.spice(['xwda DA VSS cparasitic C=%sf' % wire, 'xwdb DB VSS cparasitic C=%sf' % wire,
+               'xwna NA VSS cparasitic C=%sf' % wire, 'xwvcpa VCPA VSS cparasitic C=10f',
+               'xwvcpb VCPB VSS cparasitic C=10f', 'xwvcn VCN VSS cparasitic C=10f', 'xwtail TAIL VSS cparasitic C=5f'],
+              'Estimated wire loads of the gate nets that span the mirror rows, until the core is extracted')
 
 sch.write(OUT)

@@ -5,7 +5,7 @@ Usage: python3 tools/schgen/khn_ota5.py [name=value ...]
   kp, kn   O_FB / O_HP fingers on the P(B) and N(A) side, 10 = gain 1
   pf       PMOS mirror finger, w/l in um
   nfa, nfb NMOS mirror finger of the N(A) and N(B) diodes and their copies, w/l in um
-  wire     estimated wire load of each mirror gate net, fF
+  wire     estimated wire load of each mirror gate net, fF; 0 leaves every load out (the drawn core)
   gm       gm1 over gm2: the tail current and the pair's unit width, over those of khn_ota3
 """
 import sys
@@ -107,9 +107,10 @@ for net in ['DA', 'DB', 'VCP']:
 
 # wire loads until the core is extracted
 wire = K['wire']
-sch.spice(['xwda DA VSS cparasitic C=%sf' % wire, 'xwdb DB VSS cparasitic C=%sf' % wire,
-           'xwna NA VSS cparasitic C=%sf' % wire, 'xwnb NB VSS cparasitic C=%sf' % wire,
-           'xwvcp VCP VSS cparasitic C=10f', 'xwvcn VCN VSS cparasitic C=10f', 'xwtail TAIL VSS cparasitic C=5f'],
-          'Estimated wire loads of the gate nets that span the mirror rows, until the core is extracted')
+if float(wire) > 0:
+    sch.spice(['xwda DA VSS cparasitic C=%sf' % wire, 'xwdb DB VSS cparasitic C=%sf' % wire,
+               'xwna NA VSS cparasitic C=%sf' % wire, 'xwnb NB VSS cparasitic C=%sf' % wire,
+               'xwvcp VCP VSS cparasitic C=10f', 'xwvcn VCN VSS cparasitic C=10f', 'xwtail TAIL VSS cparasitic C=5f'],
+              'Estimated wire loads of the gate nets that span the mirror rows, until the core is extracted')
 
 sch.write(OUT)
