@@ -33,8 +33,8 @@ specification; the design follows its architecture.
 | khn_core | spice/khn_core.spice | both OTAs with C1 and C2 (to be drawn) |
 | khn_split, khn_ota5, khn_ota3, khn_bias, khn_hpsum | xschem/CELL.sch | leaf cells; each is generated from its device table in tools/schgen/CELL.py, which carries the reason for every size |
 
-Interfaces, bias convention and polarity: docs/blocks.md. Design failures met: docs/design-notes.md.
-Design-review findings and how each is shown: docs/review.md.
+Interfaces, bias convention and polarity: doc/blocks.md. Design failures met: doc/design-notes.md.
+Design-review findings and how each is shown: doc/design_review.rst.
 
 ## Results
 
