@@ -66,3 +66,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/khn_core.tcl
+
+# rules: the project's own check of LU.b (every part of N+ within 20 um of a tie) and the
+# wide-line spacing rules on the core layout.
+.PHONY: rules
+rules:
+	python3 layout/rules.py build/gds/khn_core.gds --cell khn_core
