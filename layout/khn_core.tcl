@@ -5,80 +5,88 @@
 # channel of Metal3 tracks, one a net. A source or drain on the rail's net rises on Metal2 to
 # the rail; every other terminal drops on Metal2 to its track. Nets that leave a channel run on
 # Metal4 spines at the left. An n+ ring bounds the n-well, a p+ ring the device rows.
-# The capacitors are one row of cap_cmim units, C2 in the middle, C1 around it, a narrow dummy
-# at each end; TopMetal2 straps take C2's plates up to the X2 bus and C1's down to the X1 bus.
+# C1 and C2 are each half cap_cmim, half MOS gate: the MOS units are the last NMOS row, the MIM
+# units a row below the rings, C2 in the middle of each, C1 around it, a dummy at each end.
+# TopMetal2 straps take C2's plates up to the X2 bus and C1's down to the X1 bus.
 
 # ---- Devices ----
-# Each OTA's ports on the core's nets; its other nets are its own.
+# Each OTA's ports on the core's nets; its other nets are its own. The core's own devices (the
+# MOS halves of C1 and C2) are on the core's nets.
 set port_map {
     ota5 {VDD VDD VSS VSS INP X1 INN VREF O_INT X2 O_FB X1 O_BP BP O_HP XHP IB IB5 PD PD PDB PDB}
     ota3 {VDD VDD VSS VSS INP X2 INN VREF O_FB X1 O_LP LP O_HP XHP IB IB3 PD PD PDB PDB}
+    core {VDD VDD VSS VSS X1 X1 X2 X2}
 }
-# Rows from the top: kind and devices, left to right, as {OTA name w l nf drain gate source}.
-# A schematic device of m = k is one device of nf = k with the same finger w and l. A row holds
+# Rows from the top: kind and devices, left to right, as {owner name w l nf drain gate source},
+# w being one finger's width. A schematic device of ng = k is one device of nf = k. A row holds
 # most of one mirror's gate net, so that its tracks stay short; devices on X1 and X2 sit at the
-# left, near the spines. An input pair sits between the halves of its tail.
+# left, near the spines. An input pair's units are in the order A B B A between the halves of
+# its tail; the matched arrays keep the schematic's order with their dummies.
 set rows {
     {pmos {
-        {ota5 MPBP 0.5 1 32 SBP DA VDD} {ota5 MPBPC 0.5 1 32 O_BP VCP SBP}
-        {ota3 MPDUM1 2 5 1 VDD VDD VDD}
-        {ota3 MPD1 2 5 1 SB DB VDD} {ota3 MPF1 2 5 1 SPFB DB VDD} {ota3 MPH1 2 5 1 SPHP DB VDD}
-        {ota3 MPH2 2 5 1 SPHP DB VDD} {ota3 MPF2 2 5 1 SPFB DB VDD} {ota3 MPD2 2 5 1 SB DB VDD}
-        {ota3 MPD3 2 5 1 SB DB VDD} {ota3 MPF3 2 5 1 SPFB DB VDD} {ota3 MPH3 2 5 1 SPHP DB VDD}
-        {ota3 MPH4 2 5 1 SPHP DB VDD} {ota3 MPF4 2 5 1 SPFB DB VDD} {ota3 MPD4 2 5 1 SB DB VDD}
-        {ota3 MPDUM2 2 5 1 VDD VDD VDD}
-        {ota3 MPFBC 8 1 1 O_FB VCP SPFB} {ota3 MPBC 8 1 1 DB VCP SB} {ota3 MPHPC 8 1 1 O_HP VCP SPHP}
-        {ota3 MX 4 4 1 NA VGX DB} {ota3 MSPDB 1 1 1 DB PDB VDD}
-        {ota3 MXR1 1.4 5 1 SXR SXR VDD} {ota3 MXR2 1 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD}
-        {ota3 MVBD 1 5 2 VBP VBP VDD} {ota3 MSPVBP 1 1 1 VBP PDB VDD}
-        {ota3 MPLPX 1 5 1 O_LP VBP VDD} {ota3 MVN1 1 5 1 VCN VBP VDD}
-        {ota3 MVP1 0.5 16 1 VCP VCP VDD} {ota3 MSPVCP 1 1 1 VCP PDB VDD}
-        {ota5 MVP1 0.5 4 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
+        {ota3 MPFBC 2 1 4 O_FB VCPB SPFB} {ota3 MPBC 2 1 4 DB VCPB SB} {ota3 MPHPC 2 1 4 O_HP VCPB SPHP}
+        {ota3 MPDUM1 3 5 1 VDD VDD VDD}
+        {ota3 MPD1 3 5 1 SB DB VDD} {ota3 MPF1 3 5 1 SPFB DB VDD} {ota3 MPH1 3 5 1 SPHP DB VDD}
+        {ota3 MPH2 3 5 1 SPHP DB VDD} {ota3 MPF2 3 5 1 SPFB DB VDD} {ota3 MPD2 3 5 1 SB DB VDD}
+        {ota3 MPD3 3 5 1 SB DB VDD} {ota3 MPF3 3 5 1 SPFB DB VDD} {ota3 MPH3 3 5 1 SPHP DB VDD}
+        {ota3 MPH4 3 5 1 SPHP DB VDD} {ota3 MPF4 3 5 1 SPFB DB VDD} {ota3 MPD4 3 5 1 SB DB VDD}
+        {ota3 MPDUM2 3 5 1 VDD VDD VDD}
+        {ota3 MX 12 4 1 NA VGX DB} {ota3 MSPDB 1 1 1 DB PDB VDD}
+        {ota3 MXR1 1 5 1 SXR SXR VDD} {ota3 MXR2 1.5 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD}
+        {ota3 MVPB1 0.5 16 1 VCPB VCPB VDD} {ota3 MSPVCPB 1 1 1 VCPB PDB VDD}}}
     {pmos {
-        {ota3 MPA 0.5 1 20 SA DA VDD} {ota3 MPAC 0.5 1 20 DA VCP SA} {ota3 MSPDA 1 1 1 DA PDB VDD}
-        {ota3 MPFD 0.5 1 20 SFD DA VDD} {ota3 MPFDC 0.5 1 20 NA VCP SFD}
-        {ota3 MPLP 0.5 1 40 SLP DA VDD} {ota3 MPLPC 0.5 1 40 O_LP VCP SLP}}}
+        {ota3 MPA 0.5 2.5 10 SA DA VDD} {ota3 MPAC 1 1 4 DA VCPA SA} {ota3 MSPDA 1 1 1 DA PDB VDD}
+        {ota3 MPFD 0.5 2.5 10 SFD DA VDD} {ota3 MPFDC 1 1 4 NA VCPA SFD}
+        {ota3 MPLP 0.5 2.5 20 SLP DA VDD} {ota3 MPLPC 1 1 8 O_LP VCPA SLP}
+        {ota3 MVPA1 0.5 8 1 VCPA VCPA VDD} {ota3 MSPVCPA 1 1 1 VCPA PDB VDD} {ota3 MVN1 0.5 8 1 VCN VCPA VDD}}}
     {pmos {
-        {ota5 MPFBC 0.5 1 26 O_FB VCP SFB} {ota5 MPFB 0.5 1 26 SFB DB VDD}
-        {ota5 MPB 0.5 1 20 SB DB VDD} {ota5 MPBC 0.5 1 20 DB VCP SB} {ota5 MSPDB 1 1 1 DB PDB VDD}
-        {ota5 MPFDB 0.5 1 20 SFDB DB VDD} {ota5 MPFDBC 0.5 1 20 NB VCP SFDB}
-        {ota5 MPHP 0.5 1 26 SHP DB VDD} {ota5 MPHPC 0.5 1 26 O_HP VCP SHP}
-        {ota5 MVN2 0.5 1 2 VCN DB VDD}}}
+        {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 15 SFB DB VDD}
+        {ota5 MPB 0.5 2.5 10 SB DB VDD} {ota5 MPBC 1 1 4 DB VCP SB} {ota5 MSPDB 1 1 1 DB PDB VDD}
+        {ota5 MPFDB 0.5 2.5 10 SFDB DB VDD} {ota5 MPFDBC 1 1 4 NB VCP SFDB}
+        {ota5 MPHP 0.5 2.5 15 SHP DB VDD} {ota5 MPHPC 1 1 4 O_HP VCP SHP}
+        {ota5 MVN2 0.5 2.5 1 VCN DB VDD} {ota5 MVP1 0.5 8 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
     {pmos {
-        {ota5 MPINTC 1.5 3 20 O_INT VCP SINT} {ota5 MPINT 0.5 1 20 SINT DA VDD}
-        {ota5 MPA 0.5 1 20 SA DA VDD} {ota5 MPAC 0.5 1 20 DA VCP SA} {ota5 MSPDA 1 1 1 DA PDB VDD}
-        {ota5 MPFDA 0.5 1 20 SFDA DA VDD} {ota5 MPFDAC 0.5 1 20 NA VCP SFDA}
-        {ota5 MVN1 0.5 1 2 VCN DA VDD}}}
+        {ota5 MPINTC 3 3 4 O_INT VCP SINT} {ota5 MPINT 0.5 2.5 10 SINT DA VDD}
+        {ota5 MPA 0.5 2.5 10 SA DA VDD} {ota5 MPAC 1 1 4 DA VCP SA} {ota5 MSPDA 1 1 1 DA PDB VDD}
+        {ota5 MPFDA 0.5 2.5 10 SFDA DA VDD} {ota5 MPFDAC 1 1 4 NA VCP SFDA}
+        {ota5 MPBP 0.5 2.5 16 SBP DA VDD} {ota5 MPBPC 1 1 4 O_BP VCP SBP} {ota5 MVN1 0.5 2.5 1 VCN DA VDD}}}
     {nmos {
-        {ota3 MNFBC 4 1 1 O_FB VCN TNFB} {ota3 MNAC 4 1 1 NA VCN TA} {ota3 MNHPC 4 1 1 O_HP VCN TNHP}
-        {ota3 MNDUM1 1 16 1 VSS VSS VSS}
-        {ota3 MND1 1 16 1 TA NA VSS} {ota3 MNF1 1 16 1 TNFB NA VSS} {ota3 MNH1 1 16 1 TNHP NA VSS}
-        {ota3 MNH2 1 16 1 TNHP NA VSS} {ota3 MNF2 1 16 1 TNFB NA VSS} {ota3 MND2 1 16 1 TA NA VSS}
-        {ota3 MND3 1 16 1 TA NA VSS} {ota3 MNF3 1 16 1 TNFB NA VSS} {ota3 MNH3 1 16 1 TNHP NA VSS}
-        {ota3 MNH4 1 16 1 TNHP NA VSS} {ota3 MNF4 1 16 1 TNFB NA VSS} {ota3 MND4 1 16 1 TA NA VSS}
-        {ota3 MNDUM2 1 16 1 VSS VSS VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
+        {ota3 MNFBC 2 1 2 O_FB VCN TNFB} {ota3 MNAC 2 1 2 NA VCN TA} {ota3 MNHPC 2 1 2 O_HP VCN TNHP}
+        {ota3 MNDUM1 2 16 1 VSS VSS VSS}
+        {ota3 MND1 2 16 1 TA NA VSS} {ota3 MNF1 2 16 1 TNFB NA VSS} {ota3 MNH1 2 16 1 TNHP NA VSS}
+        {ota3 MNH2 2 16 1 TNHP NA VSS} {ota3 MNF2 2 16 1 TNFB NA VSS} {ota3 MND2 2 16 1 TA NA VSS}
+        {ota3 MND3 2 16 1 TA NA VSS} {ota3 MNF3 2 16 1 TNFB NA VSS} {ota3 MNH3 2 16 1 TNHP NA VSS}
+        {ota3 MNH4 2 16 1 TNHP NA VSS} {ota3 MNF4 2 16 1 TNFB NA VSS} {ota3 MND4 2 16 1 TA NA VSS}
+        {ota3 MNDUM2 2 16 1 VSS VSS VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
-        {ota5 MNFBC 0.5 1 26 O_FB VCN TFB} {ota5 MNFB 0.5 1 26 TFB NA VSS}
-        {ota5 MNA 0.5 1 20 TNA NA VSS} {ota5 MNAC 0.5 1 20 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}
-        {ota5 MNHP 0.5 1 26 THP NA VSS} {ota5 MNHPC 0.5 1 26 O_HP VCN THP}
-        {ota5 MVN 0.5 10 1 VCN VCN VSS} {ota5 MSWVCN 1 1 1 VCN PD VSS}}}
+        {ota5 MNFBC 1 1 2 O_FB VCN TFB} {ota5 MNFB 0.5 8 16 TFB NA VSS}
+        {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 2 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
-        {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 1.5 3 20 O_INT VCN TINT} {ota5 MNINT 0.5 1 20 TINT NB VSS}
-        {ota5 MNB 0.5 1 20 TNB NB VSS} {ota5 MNBC 0.5 1 20 NB VCN TNB} {ota5 MSWNB 1 1 1 NB PD VSS}
-        {ota5 MNBP 0.5 1 8 TBP NB VSS} {ota5 MNBPC 0.5 1 8 O_BP VCN TBP}}}
+        {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 3 3 2 O_INT VCN TINT} {ota5 MNINT 0.5 3 10 TINT NB VSS}
+        {ota5 MNB 0.5 3 10 TNB NB VSS} {ota5 MNBC 1 1 2 NB VCN TNB} {ota5 MSWNB 1 1 1 NB PD VSS}
+        {ota5 MNBP 0.5 3 4 O_BP NB VSS}
+        {ota5 MNHP 0.5 8 16 THP NA VSS} {ota5 MNHPC 1 1 2 O_HP VCN THP}}}
     {nmos {
-        {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M1 2 5 1 DA INP TAIL} {ota3 M2 2 5 1 DB INN TAIL} {ota3 MT 2 5 1 TAIL IB VSS}
-        {ota5 MT 2 5 1 TAIL IB VSS} {ota5 M1 2 5 1 DA INP TAIL} {ota5 M2 2 5 1 DB INN TAIL} {ota5 MT 2 5 1 TAIL IB VSS}
+        {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M1A 1 5 1 DA INP TAIL} {ota3 M2A 1 5 1 DB INN TAIL}
+        {ota3 M2B 1 5 1 DB INN TAIL} {ota3 M1B 1 5 1 DA INP TAIL} {ota3 MT 2 5 1 TAIL IB VSS}
+        {ota5 MT 1.76 5 1 TAIL IB VSS} {ota5 M1A 0.88 5 1 DA INP TAIL} {ota5 M2A 0.88 5 1 DB INN TAIL}
+        {ota5 M2B 0.88 5 1 DB INN TAIL} {ota5 M1B 0.88 5 1 DA INP TAIL} {ota5 MT 1.76 5 1 TAIL IB VSS}
         {ota3 MSWOFB 1 1 1 O_FB PD VSS}
         {ota5 MB 2 5 1 IB IB VSS} {ota5 MSWIB 1 1 1 IB PD VSS} {ota5 MVP 0.5 5 1 VCP IB VSS}
-        {ota3 MB 2 5 1 IB IB VSS} {ota3 MSWIB 1 1 1 IB PD VSS} {ota3 MVP 0.5 5 1 VCP IB VSS}
-        {ota3 MXS 1 5 1 VGX IB VSS} {ota3 MVB 1 5 1 VBP IB VSS}
-        {ota3 MVN2 4 1 1 VCN VCN VCX} {ota3 MVN3 1 16 1 VCX VCX VSS} {ota3 MSWVCN 1 1 1 VCN PD VSS}}}
+        {ota3 MB 2 5 1 IB IB VSS} {ota3 MSWIB 1 1 1 IB PD VSS} {ota3 MVPA 0.5 5 1 VCPA IB VSS}
+        {ota3 MVPB 0.5 5 1 VCPB IB VSS} {ota3 MXS 1 10 1 VGX IB VSS}
+        {ota5 MVN 0.5 16 1 VCN VCN VSS} {ota5 MSWVCN 1 1 1 VCN PD VSS}
+        {ota3 MVN2 4 1 1 VCN VCN VCX} {ota3 MVN3 2 16 1 VCX VCX VSS} {ota3 MSWVCN 1 1 1 VCN PD VSS}}}
+    {nmos {
+        {core MDUM1 7.2 14.4 2 VSS VSS VSS}
+        {core XM1A 7.2 14.4 2 VSS X1 VSS} {core XM1B 7.2 14.4 2 VSS X1 VSS} {core XM2 7.2 14.4 2 VSS X2 VSS}
+        {core XM1C 7.2 14.4 2 VSS X1 VSS} {core XM1D 7.2 14.4 2 VSS X1 VSS}
+        {core MDUM2 7.2 14.4 2 VSS VSS VSS}}}
 }
-# Capacitor row, left to right: a = C1 unit on X1, b = C2 unit on X2, d = dummy (both plates on
-# VSS). Units are 24.3 um squares; a dummy is 6 um wide, enough to give the end units the same
+# MIM row, left to right: a = C1 unit on X1, b = C2 unit on X2, d = dummy (both plates on VSS).
+# Units are 24.3 um squares; a dummy is 6 um wide, enough to give the end units the same
 # neighbourhood as the others.
-set cap_row daaaabbaaaad
+set cap_row daabaad
 set cap_net {a X1 b X2 d VSS}
 set cap_l 24.3
 set cap_w {a 24.3 b 24.3 d 6}

@@ -13,7 +13,7 @@ from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota3.sch'
 
-K = dict(pf='0.5/2.5', pu='3/5', nu='2/16', wire='25')
+K = dict(pf='0.5/2.5', pu='3/5', nu='2/16', wire='0')
 for a in sys.argv[1:]:
     k, v = a.split('=')
     assert k in K, 'unknown knob ' + k
