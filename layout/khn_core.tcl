@@ -117,7 +117,8 @@ set margin 1.5             ;# ring to rows and spines
 set cap_top_in 0.2
 set cap_bot_out 0.6
 set cap_gap 0.6            ;# bottom plate to bottom plate (M5.f; top plates 2.2 apart, TM1.b 1.64)
-set strap_w 2.0            ;# TopMetal2 straps and buses (TM2.a)
+set strap_w 2.0            ;# TopMetal2 straps and buses (TM2.a); one TopVia2 fits across
+set tm1_space 1.64         ;# TM1.b
 set bus_gap 2.5            ;# bottom plate edge to bus centre
 
 proc g {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }
@@ -320,10 +321,12 @@ foreach r $row_y {
 }
 
 # ---- Capacitor row ----
-# TopMetal stack from TopMetal2 down to Metal5 at (x, y), and on to a Metal4 spine
+# TopMetal stack at (x, y): TopVia2 on a TopMetal1 pad, TopVia1 (TopMetal1 around it by 0.42)
+# to a Metal5 pad, and Via4 to a Metal4 spine
 proc stack {x y {spine 1}} {
-    rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect m6 [expr {$x - 1.0}] [expr {$y - 2.25}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    set h [expr {$::strap_w / 2}]
+    rect via6 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect m6 [expr {$x - $h}] [expr {$y - 2.25}] [expr {$x + $h}] [expr {$y + $h}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 1.91}] [expr {$x + 0.31}] [expr {$y - 1.29}]
     rect m5 [expr {$x - 0.5}] [expr {$y - 2.25}] [expr {$x + 0.5}] [expr {$y - 0.85}]
     if {$spine} { via via4 $x [expr {$y - 1.05}] }
@@ -344,21 +347,23 @@ foreach u [split $cap_row ""] {
     if {$ci > 1} { rect m5 [expr {$x - $cap_gap - 0.1}] [expr {$cy - 2}] [expr {$x + 0.1}] [expr {$cy + 2}] }
     set ht [expr {$hl - $cap_top_in}]
     set wt [expr {$hw - $cap_top_in}]
+    set h [expr {$strap_w / 2}]
     if {$u eq "d"} {
         # dummy: its top plate, through a TopMetal2 strap outward, to a tap on its bottom plate
         set side [expr {$ci == 1 ? -1 : 1}]
-        set xt [expr {$cx + $side * ($wt + 1.64 + 1.0)}]
-        rect via6 [expr {$cx - 1.0}] [expr {$cy - 1.0}] [expr {$cx + 1.0}] [expr {$cy + 1.0}]
-        rect m7 $cx [expr {$cy - 1.0}] [expr {$xt + $side}] [expr {$cy + 1.0}]
+        set xt [expr {$cx + $side * ($wt + $tm1_space + $h)}]
+        rect via6 [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+        rect m7 $cx [expr {$cy - $h}] [expr {$xt + $side * $h}] [expr {$cy + $h}]
         stack $xt $cy 0
         rect m5 $cx [expr {$cy - 2.25}] [expr {$xt + $side * 0.5}] [expr {$cy + 1.5}]
         if {$ci == 1} { set vss_tap [list $xt $cy] }
     } else {
-        # C1 units strap down to the X1 bus, C2 units up to the X2 bus
+        # C1 units strap down to the X1 bus, C2 units up to the X2 bus; two TopVia2 a plate
         set s [expr {$u eq "a" ? -1 : 1}]
-        rect via6 [expr {$cx - 1.0}] [expr {$cy + $s * ($ht - 0.5)}] [expr {$cx + 1.0}] [expr {$cy + $s * ($ht - 4.5)}]
+        set yv [expr {$cy + $s * ($ht - 2 * $strap_w - 0.5)}]
+        rect via6 [expr {$cx - $h}] [expr {$cy + $s * ($ht - 0.5)}] [expr {$cx + $h}] $yv
         set yb [expr {$cy + $s * ($hl + $cap_bot_out + $bus_gap)}]
-        rect m7 [expr {$cx - 1.0}] [expr {$cy + $s * ($ht - 4.5)}] [expr {$cx + 1.0}] $yb
+        rect m7 [expr {$cx - $h}] $yv [expr {$cx + $h}] $yb
         dict lappend bus_x $u $cx
     }
     set x [expr {$x + $w + 2 * $cap_bot_out + $cap_gap}]
@@ -370,7 +375,8 @@ foreach u {a b} {
     set s [expr {$u eq "a" ? -1 : 1}]
     set yb [expr {$cy + $s * ($hl + $cap_bot_out + $bus_gap)}]
     set xs [dict get $spine_x $n]
-    rect m7 [expr {$xs - 1.0}] [expr {$yb - 1.0}] [expr {[lindex [dict get $bus_x $u] end] + 1.0}] [expr {$yb + 1.0}]
+    set h [expr {$strap_w / 2}]
+    rect m7 [expr {$xs - $h}] [expr {$yb - $h}] [expr {[lindex [dict get $bus_x $u] end] + $h}] [expr {$yb + $h}]
     dict lappend spine_y $n [stack $xs $yb]
 }
 # bottom plates to the VSS spine, from the left dummy's tap
