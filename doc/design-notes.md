@@ -14,6 +14,16 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   for x2_offset_mv. Cause: a vector made in the operating-point plot is not visible once `ac`
   makes a new plot. Fix: the figure is printed right after `op`.
 
+- **A positive-feedback loop read as a 246° margin.** Symptom: with the sign of the second
+  stage of tests/cases/stb_loop.sp reversed, the stb bench printed split_pm_deg = 246, which meets
+  the 60° row. Cause: the margin was 180° plus the phase at the crossover, with no check of the
+  loop's sign and no wrap. Fix: no margin (−999) unless the loop gain is positive at 1 kHz, and the
+  margin is wrapped into (−180°, 180°]; the reversed case is a test.
+- **A branch that never turned on passed the wake bench.** Symptom: with the OTA3 tail of
+  tests/cases/wake_steps.sp never switched on, wake_us read 4.01. Cause: a current that stays near
+  zero never leaves ±1 % of its final value. Fix: each final value must also lie within ±10 % of
+  the same current at the enabled operating point, else wake_us = 999; the dead branch is a test.
+
 ## khn_bias
 
 - **Core stuck at zero current.** Symptom: IB = 0 at every corner, NG ≈ 1.0 V, NC = 0. Cause: each
@@ -99,6 +109,44 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   into PG and returned the core to its zero state. Fix: no filter on PG; the VREF capacitor does
   the job.
 
+The notes below are from the redesign of both OTAs for matching. Figures are `signoff sim` runs
+of ota5_ac, ota3_ac and ac at tt unless they name other corners; σ figures are 30 fixed-seed
+samples unless they say 100.
+
+- **Q spread under mismatch.** Symptom: bp_q 1.805 to 2.172 over 30 samples at tt (σ 4.7 %) and
+  an O_FB DC residue of σ 210 nA. Cause: OTA5's mirrors were 0.5u/1u units at 0.1 µA, in weak
+  inversion, and every m-copy of one instance shares one width draw (3 nm on 0.5 µm), so σ(b11)
+  was 3.9 %. Fix: every mirror a multi-finger device of identical fingers at 2 µA a diode, written
+  with ng as it is drawn (0.5u/2.5u PMOS, 0.5u/8u for N(A), 0.5u/3u for N(B)): σ(b11) 0.81 %,
+  σ(Q) 2.0 %, O_FB residue σ 77 nA.
+- **Q moved by the larger mirrors' lag.** Symptom: with 0.5u/3u and 0.5u/6u fingers everywhere,
+  O_INT's lag at 500 kHz rose from 2.3° to 6.0° and Q ran from −6 % at slow to +9 % at fast around
+  tt. Cause: a lag φ in the integrator loop moves Q by about Q·φ, 3.5 % a degree, and the lag grows
+  with f0, which the MIM corner moves by ±20 %. Fix: only the nodes of the integrator loop (both P
+  diodes and N(B)) are short; N(A) drives only the damping and HP outputs, where a lag shifts f0
+  slightly and Q hardly, so its fingers are long for b11's match.
+- **Every mirror at the edge of saturation after the change.** Symptom: 20 to 40 mV of margin, the
+  O_INT mirrors in triode (gm 7.4 µS, Rout 92 MΩ). Cause: the cascode biases were set for the old
+  units, and the long O_INT cascodes had a higher Vgs. Fix: VCP and VCN diodes for 0.4 V across the
+  mirrors, O_INT cascodes at the W/L of the others: gm 11.3 µS, Rout 1.9 GΩ.
+- **OTA5's O_BP copy out of headroom when hot.** Symptom: 3 mV of margin at ff, 85 °C, IB 2.4 µA.
+  Cause: the BP load diode holds O_BP near 0.8 V, too low for a cascode under N(B). Fix: no cascode
+  on that copy; the load's 50 kΩ makes its Rout moot. Least margin in ota5_ac 52 to 85 mV over the
+  corners and IB 1.5 to 2.4 µA.
+- **OTA3's A-side diode cascode in triode (MPAC, 46 mV against 153 mV).** Cause: one VCP served the
+  A-side mirrors and the B-side array, whose devices have Vsg 0.3 V apart. Fix: a cascode bias for
+  each side, VCPA and VCPB; least margin in ota3_ac 65 to 148 mV at tt, slow and fast.
+- **OTA3's MX replica sink in triode at 3.0 V and 85 °C.** Cause: the replica stack (a DB unit and
+  a copy of MX, both strongly inverted) needed about 2.7 V. Fix: MX at 12u/4u and its replicas at
+  a lower Vsg: least margin 32 mV at ss, 85 °C, 3.0 V, IB 2.4 µA. MX feeds both diodes the same
+  current, so an error in it moves their pole, not the outputs' DC.
+- **b23/b21 set by the N array.** Symptom: σ(b23/b21) 0.22 % with 1u/16u N units. Cause, from runs
+  with the kit's mismatch switched off on one array at a time (100 samples): 0.069 % with the N
+  array ideal, 0.185 % with the P array ideal. MX takes part of DB's signal into NA, so the N path
+  carries about 65 % of the output signal, and NMOS has the larger threshold coefficient (7 against
+  4.5 mV·µm). Fix: N units 2u/16u (the width draw halved) and P units 3u/5u: 0.184 % (100 samples),
+  at a cost of about 3° of lag on O_FB, which b11 absorbs.
+
 ## Whole circuit
 
 - **f0 467 kHz and BP(5k) −45.38 dB at first integration.** Cause: the cap_cmim units
@@ -116,3 +164,11 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   known two-pole loop (tests/test_bench_measures.py) read 99.50 where the loop's DC gain was 100.
   Cause: the figure was |T| at the sweep's first point, 1 kHz, beside a 10 kHz pole. Fix: the
   figure is named split_t_1k, and the test expects |T(1 kHz)|.
+- **f0 and BP(5k) at the edges of the crossings.** Symptom: f0 625.3 kHz at ff, bcs, −40 °C, 3.6 V
+  and BP(5k) −44.04 dB at ss, wcs, 85 °C, 3.0 V (the review's runs). Cause: R·C spans 1.56 across
+  the crossings while BP(5k) allows gm2/C2 only a ratio of 1.585; a series rhigh part to cancel
+  rppd's +170 ppm/K would bring ±25 % of process spread with it. Fix: C1 and C2 each half cap_cmim
+  and half sg13_hv NMOS gate capacitance, in the same 4:1 ratio, so Q stays set by a capacitor
+  ratio; the MOS oxide moves 4 % against the MIM's 10 % in the corners' pairings. With OTA5's gm at
+  0.88 of OTA3's (f0 down 6 %, gm2/C2 unchanged), f0 spans 406 to 569 kHz and BP(5k) −44.42 to
+  −47.30 dB over the crossings (the crossing runs in doc/crossings.md name theirs).
