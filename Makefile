@@ -66,6 +66,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/khn_core.tcl
+# the sign-off of the drawn core reads its GDS
+check: layout
 
 # rules: the project's own check of LU.b (every part of N+ within 20 um of a tie) and the
 # wide-line spacing rules on the core layout.
