@@ -6,8 +6,10 @@ khn_biquad wake: settling from EN with zero signal input
 * next edge (70-80 us, 160-170 us); the wake time is the last time, after the EN edge, that any
 * watched current lies outside +-1% of its final value. wake_us is the worse of the two wakes.
 * Watched: I(VDD); the LP, BP and HP load currents; each khn_bias output (IB_SPLIT, IB5, IB3,
-* IB_HPSUM, read in their output cascodes); the splitter's input branch (its common gate); the
-* tail of each OTA. The inner currents are read as device currents of the schematics' devices.
+* IB_HPSUM, read in their output cascodes); the splitter's input branch (its common gate); VREF.
+* The inner currents are read as device currents of the schematics' devices. The OTA tails sit in
+* the drawn core, whose extracted devices have no fixed names: they are seen through the currents
+* that set them (IB5, IB3) and through VREF, their common mode.
 * A current that settles far from where it belongs (a branch that never turns on) is caught too:
 * each final value must lie within +-10% of the same current at the enabled operating point (an
 * .op at full VDD with EN high, the sources' dc values); else wake_us = 999 and wake_dead counts
@@ -24,28 +26,26 @@ let ib_5 = @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids]
 let ib_3 = @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids]
 let ib_hpsum = @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids]
 let i_split = @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids]
-let i_tail5 = @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids]
-let i_tail3 = @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
+let v_ref = v(xdut.vref)
 set opvals = ( )
-foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
+foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split v_ref
   let x = $sig
   set opvals = ( $opvals $&x )
 end
-save i(vdd) i(vilp) i(vibp) i(vihp) @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids] @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids] @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids] @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
+save i(vdd) i(vilp) i(vibp) i(vihp) @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids] @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids] v(xdut.vref)
 tran 10n 170u 0 20n uic
 let ib_split = @n.xdut.xbias.xmoc1.nsg13_hv_pmos[ids]
 let ib_5 = @n.xdut.xbias.xmoc2.nsg13_hv_pmos[ids]
 let ib_3 = @n.xdut.xbias.xmoc3.nsg13_hv_pmos[ids]
 let ib_hpsum = @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids]
 let i_split = @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids]
-let i_tail5 = @n.xdut.xcore.xota5.xmt.nsg13_hv_nmos[ids]
-let i_tail3 = @n.xdut.xcore.xota3.xmt.nsg13_hv_nmos[ids]
-linearize i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
+let v_ref = v(xdut.vref)
+linearize i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split v_ref
 let wake1 = 0
 let wake2 = 0
 let dead = 0
 let k = 0
-foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split i_tail5 i_tail3
+foreach sig i(vdd) i(vilp) i(vibp) i(vihp) ib_split ib_5 ib_3 ib_hpsum i_split v_ref
   let k = k + 1
   set k = $&k
   let y = $sig

@@ -174,7 +174,7 @@ def test_core_ac_missing_bp_fails():
 
 @pytest.mark.parametrize("ta,tb,tc", [(5, 8, 2), (8, 5, 2), (3, 0.5, 2), (3, 4, 9.5)])
 def test_wake_worst_of_two(ta, tb, tc):
-    # ta: I(VDD) in the first wake; tb: BP in the second; tc: an OTA tail in both
+    # ta: I(VDD) in the first wake; tb: BP in the second; tc: the splitter's branch in both
     fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=ta, tb=tb, tc=tc))
     assert not failed(out, rc), out[-2000:]
     assert fig["wake1_us"] == pytest.approx(max(ta, tc, 1), abs=0.05)
@@ -184,7 +184,7 @@ def test_wake_worst_of_two(ta, tb, tc):
 
 
 def test_wake_dead_branch_fails():
-    # The OTA3 tail never turns on: its current never leaves +-1% of a final value near zero,
+    # The splitter's branch never turns on: its current never leaves +-1% of a final value near zero,
     # so only the check against the enabled operating point catches it.
     fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=5, tb=8, tc=1000))
     assert not failed(out, rc), out[-2000:]

@@ -13,9 +13,10 @@ bbp 0 nbp i = v(opn) > 0.5 || (time > 21u && time < 80u) || time > 110u + tb * 1
 vihp nhp 0 0
 bhp 0 nhp i = v(opn) > 0.5 || (time > 21u && time < 80u) || time > 111u ? 4.4u : 1u
 * The inner currents that the bench reads as device currents: kit devices in the same hierarchy
-* (xdut.xbias.xmoc1..4, xdut.xsplit.xmncg, xdut.xcore.xota5.xmt, xdut.xcore.xota3.xmt), switched
-* fully on 1 us after each EN edge, except the tail of xota3, which turns on tc us after each edge
-* (with tc beyond the run, never: a dead branch). All are on at the operating point.
+* (xdut.xbias.xmoc1..4, xdut.xsplit.xmncg), switched fully on 1 us after each EN edge, except the
+* splitter's branch, which turns on tc us after each edge (with tc beyond the run, never: a dead
+* branch); and VREF (xdut.vref), which reaches 1.5 V 1 us after each edge. All are on at the
+* operating point.
 .lib cornerMOShv.lib mos_tt
 vsup vs 0 3.3
 vgon gon 0 dc 3.3 pwl(0 0 21u 0 21.01u 3.3 80u 3.3 80.01u 0 111u 0 111.01u 3.3)
@@ -28,19 +29,12 @@ xmoc3 vs goff d 0 sg13_hv_pmos w=2u l=1u
 xmoc4 vs goff d 0 sg13_hv_pmos w=2u l=1u
 vd d 0 1
 .ends
-.subckt msplit vs gon
-xmncg vs gon 0 0 sg13_hv_nmos w=2u l=1u
-.ends
-.subckt mota vs g
-xmt vs g 0 0 sg13_hv_nmos w=2u l=1u
-.ends
-.subckt mcore vs gon gtc
-xota5 vs gon mota
-xota3 vs gtc mota
+.subckt msplit vs g
+xmncg vs g 0 0 sg13_hv_nmos w=2u l=1u
 .ends
 .subckt mdut vs gon goff gtc
 xbias vs goff mbias
-xsplit vs gon msplit
-xcore vs gon gtc mcore
+xsplit vs gtc msplit
+vr vref 0 dc 1.5 pwl(0 0 21u 0 21.01u 1.5 80u 1.5 80.01u 0 111u 0 111.01u 1.5)
 .ends
 xdut vs gon goff gtc mdut
