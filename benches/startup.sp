@@ -1,10 +1,11 @@
-* startup: khn_bias with its loads; does the core leave its zero-current state?
+* startup: khn_bias with its real loads; does the core leave its zero-current state?
 * Case 1: VDD ramps 0 -> vdd in 1 ms with EN tied to VDD through 1 kohm.
 * Case 2: VDD steady, EN steps 0 -> 1 at 2 us.
 * Case 3: VDD steady, EN 0 -> 1 at 2 us, 1 -> 0 at 12 us, 0 -> 1 at 14 us (2 us low).
 * At the end of each case the least of the four IB_* currents (average over its last 2 us) is taken;
 * prints ibias_c1_ua, ibias_c2_ua, ibias_c3_ua and ibias_min_ua (the least of the three).
 * A run that stops before its end time gives -1 for its case (never a value of an earlier run).
+.include loads.spice
 xbias VDD 0 EN TRIM2 TRIM1 TRIM0 VREF IBS IB5 IB3 IBH PD PDB khn_bias
 * case selection: ramp = 1 for case 1; vlow = EN level in the 12-14 us gap, in units of vdd (0 for case 3)
 .param ramp=1 vlow=0
@@ -19,15 +20,13 @@ vtrim2 trim2_drv 0 {vdd}
 rtrim2 trim2_drv TRIM2 1k
 rtrim1 TRIM1 0 1k
 rtrim0 TRIM0 0 1k
-* Loads: each IB_* output into a diode-connected sg13_hv_nmos W 2 um L 5 um, read by a 0 V source
-vis IBS ds 0
-xds ds ds 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-vi5 IB5 d5 0
-xd5 d5 d5 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-vi3 IB3 d3 0
-xd3 d3 d3 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-vih IBH dh 0
-xdh dh dh 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
+* Loads: the blocks that khn_bias feeds, on the same VDD (benches/loads.spice), each IB line read
+* by a 0 V source; the splitter's loop closed by a wire, Isig = 0
+vis IBS nis 0
+vi5 IB5 ni5 0
+vi3 IB3 ni3 0
+vih IBH nih 0
+xloads VDD 0 VREF nis ni5 ni3 nih PD PDB IN LB LB khn_loads
 .option method=gear reltol=1e-4
 .control
 * Each case: set its parameters, rerun, and take the least of the four IB_* window averages over

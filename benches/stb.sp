@@ -1,14 +1,14 @@
 stb: khn_split regulation loop gain, Tian's double injection at the loop-break ports LBA/LBB
-* The splitter with the sensor (Isig, 1 Mohm, 2 pF on IN), biased by khn_bias (IB_SPLIT, PD/PDB),
-* EN through 1 kohm, TRIM at code 100 through 1 kohm. Real loads: OUT2 into a khn_hpsum XHP
-* (fed by IB_HPSUM and VREF of the same khn_bias, HP into its next stage as in the architecture,
-* section 5); OUT1 into a 7.4 pF cap_cmim held near VREF by 200 kohm from a copy of VREF
-* (EVR; the copy draws nothing from VREF). IB5 and IB3 end in NMOS diodes (the OTAs' inputs).
+* The whole IP on transistors: khn_bias (EN through 1 kohm, TRIM at code 100 through 1 kohm) and
+* the blocks it feeds (benches/loads.spice): OUT1 into the core at X1, OUT2 into khn_hpsum at XHP,
+* the sensor (Isig, 1 Mohm, 2 pF) on IN, and LP, BP and HP into their next stages. VIBM reads
+* IB_SPLIT.
 * The loop is broken between LBA (amplifier output) and LBB (common-gate gate):
 * VINJ (0 V, series) and IINJ (shunt into LBB); two .ac runs, 1 kHz to 1 GHz.
 * Tv = -V(LBA)/V(LBB) with the voltage injected; Ti = i(VINJ)/(1 - i(VINJ)) with 1 A injected;
 * T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian et al., the general double injection).
 * split_pm_deg = 180 + phase(T) at the first |T| = 1 crossing, from the vectors; -999 if none.
+.include loads.spice
 
 VDD vdd 0 {vdd}
 VEN en0 0 {vdd}
@@ -20,26 +20,12 @@ RT1 t10 t1 1k
 VT0 t00 0 0
 RT0 t00 t0 1k
 XB vdd 0 en t2 t1 t0 vref ibs ib5 ib3 ibh pd pdb khn_bias
-XM5 ib5 ib5 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-XM3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
 
 ISIG 0 in dc 0 ac 0
-RSEN in 0 1meg
-CSEN in 0 2p
 VIBM ibs ibs2 0
-XS vdd 0 in out1 out2 ibs2 pd pdb lba lbb khn_split
+XL vdd 0 vref ibs2 ib5 ib3 ibh pd pdb in lba lbb khn_loads
 VINJ lbb lba dc 0 ac 1
 IINJ 0 lbb dc 0 ac 0
-
-XC1 out1 0 cap_cmim w=70u l=70u m=1
-EVR vrc 0 vref 0 1
-RX1 vrc out1 200k
-XH vdd 0 out2 hp vref ibh pd pdb khn_hpsum
-VHPM hp hpd 0
-XMHP hpd hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-XMHT twin hpd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-VTW tw0 0 1.65
-VTWM tw0 twin 0
 
 .option method=gear reltol=1e-4
 .control

@@ -2,8 +2,8 @@
 
 Each test runs a bench deck with its fixture (the IP and its loads) replaced by a test circuit from
 tests/cases/ whose answer is known, and checks the figures that the bench prints. The bench's own
-measurement lines are run unchanged: only `.include fixture.spice` and the elements that the test
-circuit defines again are dropped.
+measurement lines are run unchanged: only the bench's `.include` lines (its fixture) and the elements
+that the test circuit defines again are dropped.
 """
 import math
 import os
@@ -53,7 +53,7 @@ def run_bench(bench, case, params=None, vdd=3.3, keep=None):
         low = s.lower()
         in_control = in_control or low.startswith(".control")
         element = not in_control and s and s[0] not in "*.+"
-        if low == ".include fixture.spice":
+        if low.startswith(".include"):
             continue
         if element and low.split()[0] in redefined:
             continue

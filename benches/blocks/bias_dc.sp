@@ -5,6 +5,7 @@
 * own budget), idd_off_na (0.2-0.9 us, EN = 0), bias_settle_us (last time any output leaves
 * +-1 % of its final value, from EN's edge), trim_011_rel and trim_101_rel (IB_SPLIT at code 011
 * and 101 over code 100), and sim_ok (1 when every run reached its stop time).
+.include ../loads.spice
 xbias VDD 0 EN TRIM2 TRIM1 TRIM0 VREF IBS IB5 IB3 IBH PD PDB khn_bias
 vdd VDD 0 {vdd}
 * EN: 0/VDD logic from a source through 1 kohm, 10 ns edges.
@@ -18,16 +19,14 @@ vtrim1 trim1_drv 0 {c1*vdd}
 rtrim1 trim1_drv TRIM1 1k
 vtrim0 trim0_drv 0 {c0*vdd}
 rtrim0 trim0_drv TRIM0 1k
-* Loads: each IB_* output into a diode-connected sg13_hv_nmos W 2 um L 5 um (the receiving
-* block's IB diode), read through a 0 V source.
-vis IBS ds 0
-xds ds ds 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-vi5 IB5 d5 0
-xd5 d5 d5 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-vi3 IB3 d3 0
-xd3 d3 d3 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
-vih IBH dh 0
-xdh dh dh 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1
+* Loads: the blocks that khn_bias feeds (benches/loads.spice) on their own supply VDDL, so that
+* VDD carries the bias cell alone; each IB line read by a 0 V source; Isig = 0.
+vddl VDDL 0 {vdd}
+vis IBS nis 0
+vi5 IB5 ni5 0
+vi3 IB3 ni3 0
+vih IBH nih 0
+xloads VDDL 0 VREF nis ni5 ni3 nih PD PDB IN LB LB khn_loads
 .option method=gear reltol=1e-4
 .control
 * run 1: code 100, 0-12 us, step at most 5 ns

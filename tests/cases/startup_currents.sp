@@ -5,10 +5,7 @@
 rstub a 0 1k
 .ends
 xbias VDD stub
-xds ds stub
-xd5 d5 stub
-xd3 d3 stub
-xdh dh stub
+xloads VDD stub
 vis nis 0 0
 bis 0 nis i = 2.0u + 0.3u * ramp - 0.2u * vlow
 vi5 ni5 0 0

@@ -1,8 +1,8 @@
 """Device table of khn_bias; writes xschem/khn_bias.sch.
 
-Usage: python3 tools/schgen/khn_bias.py [LU [LV]]
-  LU  length of every rppd unit (default 6.68u, the committed schematic)
-  LV  length of the VREF diode MNV (default 18u)
+Usage: python3 tools/schgen/khn_bias.py [LU [LD]]
+  LU  length of every core rppd unit (default 6.68u, the committed schematic)
+  LD  length of every VREF divider unit (default 96u)
 """
 import argparse
 from pathlib import Path
@@ -13,14 +13,16 @@ OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_bias.sch'
 
 ap = argparse.ArgumentParser(description='write xschem/khn_bias.sch')
 ap.add_argument('LU', nargs='?', default='6.68u', help='rppd unit length (default 6.68u)')
-ap.add_argument('LV', nargs='?', default='18u', help='MNV length (default 18u)')
+ap.add_argument('LD', nargs='?', default='96u', help='divider unit length (default 96u)')
 args = ap.parse_args()
-LU, LV = args.LU, args.LV
+LU, LD = args.LU, args.LD
+NT, NB = 35, 31      # divider units above and below VREF
 
 HDR = {
  'core': 'Cascoded beta multiplier (constant gm): MN1 : MN2 = 1 : 4, R in MN2 source, PMOS cascoded mirror on top. 2.00 uA at tt in each branch; gm(MN1) = 11.5 uS = 0.81/R (simulated; moderate inversion and MN2 body effect), 0.80 to 0.83/R over the corners',
  'res': 'Core resistor R, 24 equal rppd units: R(code) = (17 + 4 (1-b2) + 2 (1-b1) + (1-b0)) units + Ron of the closed switches. Code 100 = R_nom = 20 units + Ron(MSW2). Each code step is -1 unit + Ron(MSW0), -4.9 % of R_nom: higher code, lower R, higher current and gm, higher f0. Table, R (effective, V(rs)/I, simulated at tt) and IB: 000 84.8 k 1.50 uA, 001 81.3 k 1.60 uA, 010 77.9 k 1.72 uA, 011 74.4 k 1.85 uA, 100 71.0 k 2.00 uA, 101 67.5 k 2.17 uA, 110 64.1 k 2.37 uA, 111 60.6 k 2.60 uA',
- 'aux': 'Cascode biases and VREF, 1 uA each, from PMOS copies (MP5, MP8) and an NMOS copy (MN6); the cascode biases take no cascode themselves, so no zero-current lock between NC and PC',
+ 'aux': 'Cascode biases, 0.5 uA each, from a PMOS copy (MP5) and an NMOS copy (MN6); the cascode biases take no cascode themselves, so no zero-current lock between NC and PC',
+ 'vref': 'VREF = 31/66 VDD (1.409 to 1.691 V over 3.0 to 3.6 V) from a divider of 66 equal rppd units, 1.0 uA at 3.3 V: a diode Vgs spread 1.29 to 1.82 V over the crossings. VREF follows VDD ripple, filtered by CV',
  'out': 'Outputs: four cascoded PMOS copies, 2.0 uA each, sourced into each block IB diode',
  'logic': 'EN (0/VDD) -> PD (VDD while EN = 0) -> PDB (VSS while EN = 0): HV inverters',
  'pd': 'Power-down: while EN = 0 every mirror is off, no DC path through R (no current in the core); leakage only',
@@ -42,8 +44,8 @@ def p(name, d, g, s, w, l, m=1, c=''):
     sch.pmos(name, d, g, s, w, l, m, comment=c)
 
 
-def r(name, a, b, c=''):
-    sch.rppd(name, a, b, w='0.5e-6', l=LU, comment=c)
+def r(name, a, b, c='', l=None):
+    sch.rppd(name, a, b, w='0.5e-6', l=l or LU, comment=c)
 
 
 sch.section(HDR['core'])
@@ -74,13 +76,20 @@ n('MSW1', 'rb', 'TRIM1', 'rc', '8u', '0.45u', c='MSW1: Ron about 2x that of MSW0
 n('MSW0', 'rc', 'TRIM0', 'VSS', '16u', '0.45u', c='MSW0: source on VSS, gate at VDD: Ron about 80 ohm, small against the 3.5 kohm unit')
 
 sch.section(HDR['aux'])
-p('MP5', 'NC', 'PG', 'VDD', '2u', '5u', 1, c='MP5: 1 uA copy into the NMOS cascode bias diode MN5')
-n('MN5', 'NC', 'NC', 'VSS', '1u', '20u', c='MN5: weak diode, NC about 1.3 V: MN1 Vds about 0.4 V, MN2 about 0.3 V')
-p('MP8', 'VREF', 'PG', 'VDD', '2u', '5u', 1, c='MP8: 1 uA copy into the VREF diode')
-n('MNV', 'VREF', 'VREF', 'VSS', '0.5u', LV, c='MNV: VREF = Vt + Vov; Vt rises and Vov (prop. to 1/mu R) falls at slow, so VREF moves little')
-sch.cap('CV', 'VREF', 'VSS', '44e-6', '44e-6', comment='CV: about 3 pF on VREF (gates only): with the MNV diode a pole near 200 kHz that cuts the noise of MP8, MNV and the core (through PG) into both OTA INN pins; BP noise at tt 8.3 -> 5.4 nA; VREF charges at 1 uA, wake 11.1 -> 11.7 us')
-n('MN6', 'PC', 'NG', 'VSS', '1u', '5u', c='MN6: half-unit copy of MN1, 1 uA from the PMOS cascode bias diode MP7')
-p('MP7', 'PC', 'PC', 'VDD', '1u', '10u', 1, c='MP7: weak PMOS diode, PC about VDD - 1.5 V: MP1/MP2 Vsd about 0.4 V')
+p('MP5', 'NC', 'PG', 'VDD', '2u', '10u', 1, c='MP5: 0.5 uA copy (twice the unit length) into the NMOS cascode bias diode MN5')
+n('MN5', 'NC', 'NC', 'VSS', '1u', '40u', c='MN5: weak diode, NC about 1.3 V: MN1 Vds about 0.4 V, MN2 about 0.3 V')
+n('MN6', 'PC', 'NG', 'VSS', '1u', '10u', c='MN6: quarter copy of MN1, 0.5 uA from the PMOS cascode bias diode MP7')
+p('MP7', 'PC', 'PC', 'VDD', '1u', '20u', 1, c='MP7: weak PMOS diode, PC about VDD - 1.5 V: MP1/MP2 Vsd about 0.4 V')
+
+sch.section(HDR['vref'])
+p('MPVS', 'vt', 'PD', 'VDD', '4u', '0.45u', 1, c='MPVS: divider switch, off while EN = 0; Ron about 2 kohm against the 1.75 Mohm upper arm')
+for k in range(NT):
+    r(f'RVT{k+1}', 'vt' if k == 0 else f'vt{k}', 'VREF' if k == NT - 1 else f'vt{k+1}', l=LD,
+      c=f'RVT1..RVT{NT}: upper arm, {NT} divider units' if k == 0 else '')
+for k in range(NB):
+    r(f'RVB{k+1}', 'VREF' if k == 0 else f'vb{k}', 'VSS' if k == NB - 1 else f'vb{k+1}', l=LD,
+      c=f'RVB1..RVB{NB}: lower arm, {NB} units: VREF = {NB}/{NT + NB} VDD' if k == 0 else '')
+sch.cap('CV', 'VREF', 'VSS', '25.5e-6', '25.5e-6', comment='CV: about 3 pF on VREF (gates only): with the divider (0.8 Mohm seen from VREF) a pole near 65 kHz that filters the divider noise and VDD ripple')
 
 sch.section(HDR['out'])
 for k, o in enumerate(['IB_SPLIT', 'IB5', 'IB3', 'IB_HPSUM']):
