@@ -1,7 +1,6 @@
 khn_hpsum block bench: XHP level, input resistance, current gain XHP -> HP, HP DC, supply
-* IB: until the bench takes it from khn_bias, a 2.0 uA current source from a second supply VDDB feeds IB
-* (so that idd_ua is the block's own VDD current)
-* (the contract's value at tt); VREF is 1.5 V through 10 kohm (a gate-only net).
+* IB: a current source from a second supply VDDB (so that idd_ua is the block's own VDD current);
+* VREF at 31/66 of VDD (khn_bias's divider) through 10 kohm (a gate-only net). Nominal IB 2.0 uA.
 * HP drives the next stage as in the architecture, section 5: a diode-connected sg13_hv_nmos
 * (W 4 um, L 2 um) with its mirror twin into 1.65 V; VHPM reads the diode current.
 * XHP also carries about 0.3 pF of estimated wire and output load.
@@ -9,8 +8,9 @@ khn_hpsum block bench: XHP level, input resistance, current gain XHP -> HP, HP D
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
-IIB vddb ib 2u
-VVR vref0 0 1.5
+.param ib=2u
+IIB vddb ib {ib}
+VVR vref0 0 {vdd*31/66}
 RVR vref0 vref 10k
 VPD pd0 0 0
 RPD pd0 pd 1k
@@ -67,8 +67,40 @@ echo "rin_5k_kohm = $&r5k"
 echo "rin_2m_kohm = $&r2k"
 echo "gain_5k = $&g5"
 echo "gain_2m = $&g2m"
+* Sweep over the bias currents that the crossings give, 1.4 to 2.9 uA.
+* xhp_vref_worst_mv: XHP - VREF of the largest magnitude; hp_dc_min_ua: the least HP DC;
+* replica_margin_mv: the least Vds - Vdsat of the replica sink MNR and the common gate MPCG1.
+set xw = 0
+set hmin = 100
+set rm = 10
+foreach ibv 1.4u 2.0u 2.5u 2.9u
+  alterparam ib=$ibv
+  reset
+  op
+  let d = (v(xhp)-v(vref))*1000
+  let w = $xw
+  if abs(d) > abs(w)
+    set xw = $&d
+  end
+  let h = i(vhpm)*1e6
+  let lo = $hmin
+  let lo = (lo + h - abs(lo - h)) / 2
+  set hmin = $&lo
+  let lo = $rm
+  let m = @n.x1.xmnr.nsg13_hv_nmos[vds] - @n.x1.xmnr.nsg13_hv_nmos[vdss]
+  let lo = (lo + m - abs(lo - m)) / 2
+  let m = abs(@n.x1.xmpcg1.nsg13_hv_pmos[vds]) - abs(@n.x1.xmpcg1.nsg13_hv_pmos[vdss])
+  let lo = (lo + m - abs(lo - m)) / 2
+  set rm = $&lo
+end
+let rm_mv = $rm*1000
+echo "xhp_vref_worst_mv = $xw"
+echo "hp_dc_min_ua = $hmin"
+echo "replica_margin_mv = $&rm_mv"
+alterparam ib=2u
+reset
 * supply current from a transient (window average, 20 to 30 us), then the clamp:
-* 8 uA pulled out of XHP (more than its 4.4 uA DC) from 30 to 40 us
+* 8 uA pulled out of XHP (more than its 3.4 uA DC) from 30 to 40 us
 alter IX dc = 0
 tran 20n 50u
 let ivdd = -i(vdd)

@@ -4,6 +4,10 @@ Usage: python3 tools/schgen/khn_split.py [name=value ...]
   Tuning knobs (defaults are the committed schematic):
   lvc  length of the VCP diode MVC          wc   side of the loop capacitor CL
   lr   length of each mirror rppd unit      lvr  length of the set-point resistor RVR
+  wu, lu  mirror unit                       wk, lk  mirror cascodes
+  ns   sink units of 0.5 uA a branch        lvcr length of the VCP resistor RVC (0.5u wide)
+  lvn  length of the VCN diode MVN         wr   width of each mirror rppd unit
+  wp, lp  regulation pair
 """
 import sys
 from pathlib import Path
@@ -12,7 +16,8 @@ from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_split.sch'
 
-P = dict(lvc='75u', wc='8u', lr='780u', lvr='1540u')
+P = dict(lvc='7.5u', wc='11u', lr='936u', lvr='1540u', wu='16u', lu='1u', wk='24u', lk='1u', ns='8',
+         lvcr='1400u', lvn='4u', wr='1.2u', wp='1u', lp='8u')
 for a in sys.argv[1:]:
     k, v = a.split('=')
     assert k in P, 'unknown knob ' + k
@@ -21,8 +26,10 @@ for a in sys.argv[1:]:
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IN"), ("opin", "OUT1"), ("opin", "OUT2"),
          ("ipin", "IB"), ("ipin", "PD"), ("ipin", "PDB"), ("opin", "LBA"), ("ipin", "LBB")]
 
-U = ("8u", "2u")          # PMOS unit of the mirror (input and both copies)
-R = ("1u", P['lr'])       # rppd source resistor of every unit, about 200 kohm
+U = (P['wu'], P['lu'])    # PMOS unit of the mirror (input and both copies)
+K = (P['wk'], P['lk'])    # cascodes of the mirror
+NS = int(P['ns'])         # sink units a branch
+R = (P['wr'], P['lr'])    # rppd source resistor of every unit, about 200 kohm
 
 # (section header, [rows]); a row: name, type (n/p/r/c), nets..., size, m, reason
 # n/p rows: name, type, D, G, S, B, w, l, m, reason;  r rows: name, 'r', P, M, w, l, m, reason
@@ -33,17 +40,17 @@ T.append(("Bias: IB diode (2.0 uA from khn_bias) and the PB branch for the PMOS 
  ("MPPB", "p", "PB", "PB", "VDD", "VDD", "2u", "10u", 1, "PB diode for the follower, set-point and VCN biases"),
 ]))
 T.append(("Input: regulated common gate. Isig into IN; MNCG carries (bias - Isig) to the mirror", [
- ("MNS", "n", "IN", "IB", "VSS", "VSS", "8u", "8u", 14, "input bias sink, 14 units, 7.0 uA: the mirror current that sets the mirror pole (about 5.5 MHz)"),
- ("MNCG", "n", "PG", "LBB", "IN", "VSS", "20u", "1u", 1, "common gate, wide and short: gm about 90 uS at 7 uA keeps Rin low and the IN pole above 5 MHz"),
+ ("MNS", "n", "IN", "IB", "VSS", "VSS", "8u", "8u", NS, "input bias sink, 8 units, 4.0 uA: 0.4 V across each mirror resistor leaves the copy stacks their headroom at 1.45x the bias current; at 3 uA the common gate's swing made -41 dB of THD"),
+ ("MNCG", "n", "PG", "LBB", "IN", "VSS", "20u", "1u", 1, "common gate, wide and short: with the loop, Rin 5 to 8 kohm at 500 kHz"),
 ]))
-T.append(("Mirror: degenerated PMOS units 8u/2u over 200 kohm rppd (0.7 V). The resistors set the copy ratio: gm/ID of a unit with its resistor is about 1.1 /V at a small gate area, so the pole is high and sigma(a2-a1) about 0.12 %", [
+T.append(("Mirror: degenerated PMOS units 16u/1u over 200 kohm rppd (0.4 V at 2 uA). The resistors set the copy ratio and the mirror pole (about 1/(R C) at the gate PG); sigma(a2-a1) 0.053 %", [
  ("MP1A", "p", "P1", "PG", "S1A", "VDD", U[0], U[1], 1, "mirror input unit 1, as the copies; its error is common to a1 and a2"),
  ("MP1B", "p", "P1", "PG", "S1B", "VDD", U[0], U[1], 1, "mirror input unit 2"),
- ("RP1A", "r", "VDD", "S1A", R[0], R[1], 1, "source resistor of MP1A, 1u wide (rppd mismatch sets sigma: narrower doubles it)"),
+ ("RP1A", "r", "VDD", "S1A", R[0], R[1], 1, "source resistor of MP1A, 1.2u wide: rppd mismatch sets sigma (1u: 0.066 %); wider adds its own capacitance at 2 MHz (2u: a1 0.91 there)"),
  ("RP1B", "r", "VDD", "S1B", R[0], R[1], 1, "source resistor of MP1B"),
- ("MP1C", "p", "PG", "VCP", "P1", "VDD", "12u", "2u", 1, "wide-swing cascode of the input; the diode is closed from its drain"),
+ ("MP1C", "p", "PG", "VCP", "P1", "VDD", K[0], K[1], 1, "wide-swing cascode of the input, wide and short for a low Vdsat; the diode is closed from its drain"),
  ("MD1", "p", "VDD", "VDD", "SD1", "VDD", U[0], U[1], 1, "dummy unit, west end of the row D A B B A D"),
- ("MA1", "p", "PA", "PG", "SA1", "VDD", U[0], U[1], 1, "a1 unit 1 (A); 2 units a copy, 3.5 uA each"),
+ ("MA1", "p", "PA", "PG", "SA1", "VDD", U[0], U[1], 1, "a1 unit 1 (A); 2 units a copy, 2 uA each; 16u/1u: Vdsat about 0.15 V at 1.45x"),
  ("MB1", "p", "PB2", "PG", "SB1", "VDD", U[0], U[1], 1, "a2 unit 1 (B)"),
  ("MB2", "p", "PB2", "PG", "SB2", "VDD", U[0], U[1], 1, "a2 unit 2 (B)"),
  ("MA2", "p", "PA", "PG", "SA2", "VDD", U[0], U[1], 1, "a1 unit 2 (A)"),
@@ -54,18 +61,18 @@ T.append(("Mirror: degenerated PMOS units 8u/2u over 200 kohm rppd (0.7 V). The 
  ("RB2", "r", "VDD", "SB2", R[0], R[1], 1, "source resistor of MB2 (B)"),
  ("RA2", "r", "VDD", "SA2", R[0], R[1], 1, "source resistor of MA2 (A)"),
  ("RD2", "r", "VDD", "SD2", R[0], R[1], 1, "dummy resistor, east end"),
- ("MAC", "p", "OUT1", "VCP", "PA", "VDD", "12u", "2u", 1, "a1 cascode, as MP1C: Rout above 1 Gohm"),
- ("MBC", "p", "OUT2", "VCP", "PB2", "VDD", "12u", "2u", 1, "a2 cascode, as MP1C"),
- ("RVC", "r", "VDD", "SVC", "1u", "780u", 1, "VCP branch: one mirror resistor unit at 0.5 uA, tracks the mirror's resistor drop"),
- ("MVC", "p", "VCP", "VCP", "SVC", "VDD", "1u", P['lvc'], 1, "VCP diode: leaves about 0.4 V across each mirror unit at every corner"),
+ ("MAC", "p", "OUT1", "VCP", "PA", "VDD", K[0], K[1], 1, "a1 cascode, as MP1C: Rout above 1 Gohm"),
+ ("MBC", "p", "OUT2", "VCP", "PB2", "VDD", K[0], K[1], 1, "a2 cascode, as MP1C"),
+ ("RVC", "r", "VDD", "SVC", "0.5u", P['lvcr'], 1, "VCP branch: 720 kohm at 0.5 uA, the drop of each mirror resistor at every bias current"),
+ ("MVC", "p", "VCP", "VCP", "SVC", "VDD", "1u", P['lvc'], 1, "VCP diode: holds each mirror unit and cascode at least 110 mV into saturation over the bias and output levels of the split_dc sweep"),
  ("MNVC", "n", "VCP", "IB", "VSS", "VSS", "8u", "8u", 1, "VCP bias, one unit, about 0.5 uA"),
 ]))
 T.append(("Sinks: each copy's DC is removed by a cascoded copy of MNS", [
- ("MO1", "n", "N1", "IB", "VSS", "VSS", "8u", "8u", 14, "OUT1 sink, as MNS: removes the DC of copy a1"),
+ ("MO1", "n", "N1", "IB", "VSS", "VSS", "8u", "8u", NS, "OUT1 sink, as MNS: removes the DC of copy a1"),
  ("MO1C", "n", "OUT1", "VCN", "N1", "VSS", "10u", "2u", 1, "OUT1 sink cascode; VCN puts N1 near V(IN), so MO1 matches MNS"),
- ("MO2", "n", "N2", "IB", "VSS", "VSS", "8u", "8u", 14, "OUT2 sink, as MNS"),
+ ("MO2", "n", "N2", "IB", "VSS", "VSS", "8u", "8u", NS, "OUT2 sink, as MNS"),
  ("MO2C", "n", "OUT2", "VCN", "N2", "VSS", "10u", "2u", 1, "OUT2 sink cascode"),
- ("MVN", "n", "VCN", "VCN", "SVN", "VSS", "1u", "5.6u", 1, "VCN diode at the current density of MO1C/MO2C (0.25 uA in W/L 0.18 against 7 uA in 5): N1 and N2 sit at V(SVN)"),
+ ("MVN", "n", "VCN", "VCN", "SVN", "VSS", "1u", P['lvn'], 1, "VCN diode near the current density of MO1C/MO2C; its length puts N1 and N2 at V(IN): DC residue within 8 nA over the crossings"),
  ("RVN", "r", "SVN", "VSS", "0.5u", P['lvr'], 1, "as RVR at the same current: V(SVN) = the set point = V(IN), so the sinks see the Vds of MNS (they work near the saturation edge)"),
  ("MPVN", "p", "VCN", "PB", "VDD", "VDD", "2u", "10u", 1, "VCN bias, about 0.25 uA"),
 ]))
@@ -77,11 +84,11 @@ T.append(("Regulation amplifier: IN and a 0.2 V set point, each level-shifted by
  ("MPLRB", "p", "LSR", "PB", "VDD", "VDD", "2u", "10u", 1, "set-point follower bias, as MPLSB"),
  ("MPLR", "p", "VSS", "VR", "LSR", "VDD", "20u", "1u", 1, "set-point follower, matched to MPLS: LSR = VR + Vsg"),
  ("MNT", "n", "TL", "IB", "VSS", "VSS", "8u", "8u", 2, "pair tail, 2 units, about 1.0 uA"),
- ("MN1", "n", "DA", "LSR", "TL", "VSS", "0.5u", "16u", 1, "pair, set-point side (mirror diode side); long: low gm, and a small gate (8 um2) keeps the LS poles near 20 MHz; offset about 3 mV"),
- ("MN2", "n", "LBA", "LS", "TL", "VSS", "0.5u", "16u", 1, "pair, IN side: IN up -> LBA down (the loop's inversion)"),
+ ("MN1", "n", "DA", "LSR", "TL", "VSS", P['wp'], P['lp'], 1, "pair, set-point side (mirror diode side); 1u/8u: at 0.5u/16u its Vgs left the tail in triode at ss, 85 C; a small gate (8 um2) keeps the LS poles near 20 MHz"),
+ ("MN2", "n", "LBA", "LS", "TL", "VSS", P['wp'], P['lp'], 1, "pair, IN side: IN up -> LBA down (the loop's inversion)"),
  ("MPL1", "p", "DA", "DA", "VDD", "VDD", "1u", "5u", 1, "pair load diode; small, so its mirror pole sits far above the loop's crossover"),
  ("MPL2", "p", "LBA", "DA", "VDD", "VDD", "1u", "5u", 1, "pair load, output LBA"),
- ("CL", "c", "LBA", "VSS", P['wc'], P['wc'], 1, "dominant pole of the regulation loop (with the gate of MNCG)"),
+ ("CL", "c", "LBA", "VSS", P['wc'], P['wc'], 1, "dominant pole of the regulation loop (with the gate of MNCG); sized with the pair's gm for 68 to 71 deg"),
 ]))
 T.append(("Power-down: PD high, PDB low; every bias gate off, IN and both outputs pulled to VSS, no DC path", [
  ("MSN1", "n", "IB", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: all NMOS bias gates to VSS"),
@@ -99,8 +106,8 @@ T.append(("Power-down: PD high, PDB low; every bias gate off, IN and both output
 
 notes = ["khn_split: regulated common-gate input current splitter (the khn_biquad architecture, section 2).",
          "Isig into IN; OUT1 and OUT2 each deliver -Isig with no DC of their own. The loop runs LBA -> LBB (joined in the parent).",
-         "a1/a2: one row D A B B A D of degenerated PMOS units (8u/2u over a 1u x %s rppd), each unit and each resistor its own instance (own mismatch draw)." % P['lr'],
-         "Supply about 23 uA at tt: three mirror branches of 7 uA and about 2 uA of biases and amplifier."]
+         "a1/a2: one row D A B B A D of degenerated PMOS units (%s/%s over a %s x %s rppd), each unit and each resistor its own instance (own mismatch draw)." % (U + R),
+         "Supply about 15 uA at tt: three mirror branches of 4 uA and about 3 uA of biases and amplifier."]
 
 sch = Schematic('khn_split', title='khn_split', notes=notes, dx=1100, dy=200, rows=12)
 for kind, net in ports:
