@@ -35,7 +35,7 @@ schematics:
 # check: the project's test command (README): build from source, then sign-off on every
 # configuration in signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending).
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 .PHONY: check measures main blocks
@@ -60,3 +60,9 @@ main: netlists
 BLOCK_BENCHES := bias_dc split_dc hpsum_dc ota5_ac ota3_ac
 blocks: netlists
 	signoff sim signoff/khn_biquad.toml $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
+
+# crossings: each block's shortest bench and the whole-circuit ac bench at the crossings of
+# signoff/crossings.toml (outside CI), written to doc/crossings.md with the commit they ran on.
+.PHONY: crossings
+crossings: netlists
+	python3 tools/crossings.py

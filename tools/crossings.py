@@ -1,0 +1,140 @@
+"""Crossings record"""
+import csv
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = 'signoff/crossings.toml'
+OUT = 'build/crossings'
+DOC = ROOT / 'doc' / 'crossings.md'
+BENCHES = ['ac', 'bias_dc', 'split_dc', 'hpsum_dc', 'ota5_ac', 'ota3_ac']
+RESULT = re.compile(r'^(\w+) (\w+): (.*)$')
+FIGURE = re.compile(r'(\w+)=([^,\s]+)')
+
+
+def run(jobs):
+    """Run every bench at every crossing; return {(bench, corner): figures or error text}."""
+    cmd = ['signoff', 'sim', CONFIG, *BENCHES, '--samples', '0', '--out', OUT, '-j', str(jobs)]
+    print('running:', ' '.join(cmd), flush=True)
+    results = {}
+    proc = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for line in proc.stdout:
+        line = line.rstrip()
+        m = RESULT.match(line)
+        if m and m.group(1) in BENCHES:
+            bench, corner, rest = m.groups()
+            figures = dict(FIGURE.findall(rest))
+            results[bench, corner] = figures if figures and '=' in rest.split(',')[0] else rest
+            print('  %-9s %-15s %s' % (bench, corner, 'done' if isinstance(results[bench, corner], dict)
+                                       else 'FAILED: ' + rest[:100]), flush=True)
+    proc.wait()
+    return results
+
+
+def judged(config):
+    """Per (figure, corner): 'met' or 'MISS', from spec/values.csv and the stretch rows' limits."""
+    rows = {r['name']: r for r in config.get('spec', [])}
+    verdict = {}
+    path = ROOT / OUT / 'spec' / 'values.csv'
+    if not path.exists():
+        return verdict
+    with open(path) as f:
+        for rec in csv.DictReader(f):
+            row = rows[rec['row']]
+            value = float(rec['value'])
+            ok = row.get('min', -1e99) <= value <= row.get('max', 1e99)
+            verdict[row['figure'].split('.')[1], rec['where']] = 'met' if ok else 'MISS'
+    return verdict
+
+
+def limit_text(row):
+    parts = []
+    if 'min' in row:
+        parts.append('at least %g' % row['min'])
+    if 'max' in row:
+        parts.append('at most %g' % row['max'])
+    return ', '.join(parts) + (' ' + row['unit'] if row.get('unit') else '')
+
+
+def cell(value, mark=''):
+    if mark == 'MISS':
+        return '**%s MISS**' % value
+    return value
+
+
+def write(config, results, verdict):
+    corners = config['corner']
+    commit = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    dirty = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no'], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    date = datetime.date.today().isoformat()
+    lines = ['# khn_biquad crossings', '',
+             'This page records each block\'s shortest bench and the whole-circuit ac bench at the '
+             'crossings of process, passives, supply and temperature that the specification\'s ranges '
+             'allow, beyond the three corners that sign-off judges. The figures come from `make '
+             'crossings` (`python3 tools/crossings.py`, configuration %s) on commit %s%s, %s, on the '
+             'schematics. Nothing here gates a release. A failed run is listed as it failed, and an ac '
+             'figure outside the specification\'s limits is marked MISS.'
+             % (CONFIG, commit, ' with local changes' if dirty else '', date), '',
+             '## Crossings', '',
+             '| Crossing | Process | Passives | Temperature | VDD |', '|---|---|---|---|---|']
+    for c in corners:
+        passives = c.get('res', 'typical')
+        lines.append('| %s | %s | %s | %g °C | %g V |' % (c['name'], c['process'], passives, c['temp'], c['vdd']))
+    rows = config.get('spec', [])
+    lines += ['', 'The ac figures are held to these limits of the specification:', '',
+              '| Figure | Limit |', '|---|---|']
+    for row in rows:
+        lines.append('| %s | %s |' % (row['figure'].split('.')[1], limit_text(row)))
+    misses = [(f, c) for (f, c), v in verdict.items() if v == 'MISS']
+    failed = [(b, c) for (b, c), r in results.items() if not isinstance(r, dict)]
+    lines += ['', '## Summary', '']
+    if misses:
+        lines.append('Misses of the ac limits: ' + ', '.join('%s at %s' % m for m in sorted(misses)) + '.')
+    else:
+        lines.append('Every ac figure meets the specification\'s limits at every crossing.')
+    if failed:
+        lines.append('Failed runs: ' + ', '.join('%s at %s' % f for f in sorted(failed)) + '.')
+    else:
+        lines.append('Every run reached its figures.')
+    for bench in BENCHES:
+        names = []
+        for c in corners:
+            r = results.get((bench, c['name']))
+            if isinstance(r, dict):
+                names += [n for n in r if n not in names and not n.startswith('m_')]
+        lines += ['', '## ' + bench, '']
+        if not names:
+            lines.append('No run of this bench reached its figures.')
+        lines.append('| Crossing | ' + ' | '.join(names) + ' |')
+        lines.append('|---|' + '---|' * len(names))
+        for c in corners:
+            r = results.get((bench, c['name']))
+            if r is None:
+                lines.append('| %s | not run |' % c['name'])
+            elif not isinstance(r, dict):
+                lines.append('| %s | FAILED: %s |' % (c['name'], r.replace('|', '/')))
+            else:
+                lines.append('| %s | ' % c['name'] + ' | '.join(
+                    cell(r.get(n, '—'), verdict.get((n, c['name']), '') if bench == 'ac' else '')
+                    for n in names) + ' |')
+    DOC.parent.mkdir(exist_ok=True)
+    DOC.write_text('\n'.join(lines) + '\n')
+    print('wrote', DOC.relative_to(ROOT), '(%d misses, %d failed runs)' % (len(misses), len(failed)))
+
+
+def main():
+    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 3
+    with open(ROOT / CONFIG, 'rb') as f:
+        config = tomllib.load(f)
+    results = run(jobs)
+    write(config, results, judged(config))
+
+
+if __name__ == '__main__':
+    main()
