@@ -1,5 +1,4 @@
 """Crossings record"""
-import csv
 import datetime
 import re
 import subprocess
@@ -35,19 +34,16 @@ def run(jobs):
     return results
 
 
-def judged(config):
-    """Per (figure, corner): 'met' or 'MISS', from spec/values.csv and the stretch rows' limits."""
-    rows = {r['name']: r for r in config.get('spec', [])}
+def judged(config, results):
+    """Per (figure, crossing): 'met' or 'MISS', the ac figures against the rows' limits."""
     verdict = {}
-    path = ROOT / OUT / 'spec' / 'values.csv'
-    if not path.exists():
-        return verdict
-    with open(path) as f:
-        for rec in csv.DictReader(f):
-            row = rows[rec['row']]
-            value = float(rec['value'])
-            ok = row.get('min', -1e99) <= value <= row.get('max', 1e99)
-            verdict[row['figure'].split('.')[1], rec['where']] = 'met' if ok else 'MISS'
+    for row in config.get('spec', []):
+        bench, name = row['figure'].split('.')
+        for (b, corner), figures in results.items():
+            if b == bench and isinstance(figures, dict) and name in figures:
+                value = float(figures[name])
+                ok = row.get('min', -1e99) <= value <= row.get('max', 1e99)
+                verdict[name, corner] = 'met' if ok else 'MISS'
     return verdict
 
 
@@ -133,7 +129,7 @@ def main():
     with open(ROOT / CONFIG, 'rb') as f:
         config = tomllib.load(f)
     results = run(jobs)
-    write(config, results, judged(config))
+    write(config, results, judged(config, results))
 
 
 if __name__ == '__main__':

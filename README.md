@@ -89,4 +89,6 @@ The tests (the schematics rendered to netlists, the tests of the benches' own me
     make check
 
 While designing, one bench at one corner: `signoff sim signoff/khn_biquad.toml BENCH --corner tt`.
+Outside CI, `make crossings` runs each block's shortest bench and the ac bench at the crossings of
+signoff/crossings.toml and writes them to doc/crossings.md.
 After editing a device table: `make schematics netlists`.
