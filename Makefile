@@ -35,7 +35,7 @@ schematics:
 # check: the project's test command (README): build from source, then sign-off on every
 # configuration in signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending).
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 .PHONY: check measures main blocks
@@ -74,3 +74,9 @@ check: layout
 .PHONY: rules
 rules:
 	python3 layout/rules.py build/gds/khn_core.gds --cell khn_core
+
+# crossings: each block's shortest bench and the whole-circuit ac bench at the crossings of
+# signoff/crossings.toml (outside CI), written to doc/crossings.md with the commit they ran on.
+.PHONY: crossings
+crossings: netlists
+	python3 tools/crossings.py
