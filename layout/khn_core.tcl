@@ -40,10 +40,10 @@ set rows {
         {ota3 MPLP 0.5 2.5 20 SLP DA VDD} {ota3 MPLPC 1 1 8 O_LP VCPA SLP}
         {ota3 MVPA1 0.5 8 1 VCPA VCPA VDD} {ota3 MSPVCPA 1 1 1 VCPA PDB VDD} {ota3 MVN1 0.5 8 1 VCN VCPA VDD}}}
     {pmos {
-        {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 15 SFB DB VDD}
+        {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 16 SFB DB VDD}
         {ota5 MPB 0.5 2.5 10 SB DB VDD} {ota5 MPBC 1 1 4 DB VCP SB} {ota5 MSPDB 1 1 1 DB PDB VDD}
         {ota5 MPFDB 0.5 2.5 10 SFDB DB VDD} {ota5 MPFDBC 1 1 4 NB VCP SFDB}
-        {ota5 MPHP 0.5 2.5 15 SHP DB VDD} {ota5 MPHPC 1 1 4 O_HP VCP SHP}
+        {ota5 MPHP 0.5 2.5 16 SHP DB VDD} {ota5 MPHPC 1 1 4 O_HP VCP SHP}
         {ota5 MVN2 0.5 2.5 1 VCN DB VDD} {ota5 MVP1 0.5 8 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
     {pmos {
         {ota5 MPINTC 3 3 4 O_INT VCP SINT} {ota5 MPINT 0.5 2.5 10 SINT DA VDD}
@@ -59,13 +59,13 @@ set rows {
         {ota3 MNH4 2 16 1 TNHP NA VSS} {ota3 MNF4 2 16 1 TNFB NA VSS} {ota3 MND4 2 16 1 TA NA VSS}
         {ota3 MNDUM2 2 16 1 VSS VSS VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
-        {ota5 MNFBC 1 1 2 O_FB VCN TFB} {ota5 MNFB 0.5 8 16 TFB NA VSS}
+        {ota5 MNFBC 1 1 2 O_FB VCN TFB} {ota5 MNFB 0.5 8 17 TFB NA VSS}
         {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 2 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
         {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 3 3 2 O_INT VCN TINT} {ota5 MNINT 0.5 3 10 TINT NB VSS}
         {ota5 MNB 0.5 3 10 TNB NB VSS} {ota5 MNBC 1 1 2 NB VCN TNB} {ota5 MSWNB 1 1 1 NB PD VSS}
         {ota5 MNBP 0.5 3 4 O_BP NB VSS}
-        {ota5 MNHP 0.5 8 16 THP NA VSS} {ota5 MNHPC 1 1 2 O_HP VCN THP}}}
+        {ota5 MNHP 0.5 8 17 THP NA VSS} {ota5 MNHPC 1 1 2 O_HP VCN THP}}}
     {nmos {
         {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M1A 1 5 1 DA INP TAIL} {ota3 M2A 1 5 1 DB INN TAIL}
         {ota3 M2B 1 5 1 DB INN TAIL} {ota3 M1B 1 5 1 DA INP TAIL} {ota3 MT 2 5 1 TAIL IB VSS}
