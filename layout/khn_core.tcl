@@ -78,18 +78,18 @@ set rows {
         {ota5 MVN 0.5 16 1 VCN VCN VSS} {ota5 MSWVCN 1 1 1 VCN PD VSS}
         {ota3 MVN2 4 1 1 VCN VCN VCX} {ota3 MVN3 2 16 1 VCX VCX VSS} {ota3 MSWVCN 1 1 1 VCN PD VSS}}}
     {nmos {
-        {core MDUM1 7.2 14.4 2 VSS VSS VSS}
-        {core XM1A 7.2 14.4 2 VSS X1 VSS} {core XM1B 7.2 14.4 2 VSS X1 VSS} {core XM2 7.2 14.4 2 VSS X2 VSS}
-        {core XM1C 7.2 14.4 2 VSS X1 VSS} {core XM1D 7.2 14.4 2 VSS X1 VSS}
-        {core MDUM2 7.2 14.4 2 VSS VSS VSS}}}
+        {core MDUM1 6.7 14.4 2 VSS VSS VSS}
+        {core XM1A 6.7 14.4 2 VSS X1 VSS} {core XM1B 6.7 14.4 2 VSS X1 VSS} {core XM2 6.7 14.4 2 VSS X2 VSS}
+        {core XM1C 6.7 14.4 2 VSS X1 VSS} {core XM1D 6.7 14.4 2 VSS X1 VSS}
+        {core MDUM2 6.7 14.4 2 VSS VSS VSS}}}
 }
 # MIM row, left to right: a = C1 unit on X1, b = C2 unit on X2, d = dummy (both plates on VSS).
-# Units are 24.3 um squares; a dummy is 6 um wide, enough to give the end units the same
+# Units are 23.5 um squares; a dummy is 6 um wide, enough to give the end units the same
 # neighbourhood as the others.
 set cap_row daabaad
 set cap_net {a X1 b X2 d VSS}
-set cap_l 24.3
-set cap_w {a 24.3 b 24.3 d 6}
+set cap_l 23.5
+set cap_w {a 23.5 b 23.5 d 6}
 set ports {VDD VSS X1 XHP LP BP VREF IB5 IB3 PD PDB}
 set labels {X2}
 set quiet {X1 X2}          ;# integrator nodes: own tracks at the channel's foot, a pitch apart

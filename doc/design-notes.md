@@ -39,6 +39,15 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   every step. Fix: switches four times wider (16u, 8u, 4u, binary-weighted); step 4.9 %, unit
   resistor re-centred to l = 6.68 µm for 2.00 µA.
 
+- **VREF outside its contract over the crossings.** Symptom: VREF 1.350 to 1.725 V over the
+  crossings against the 1.4 to 1.7 V that the blocks take (review runs). Cause: VREF was a diode
+  level of the bias core, so it carried the transistors' process and temperature spread. Fix: VREF
+  is a 31/66 rppd divider of VDD with a 1 pF filter: 1.409 to 1.691 V at every crossing.
+- **Bias core in its zero state at ff, 85 °C, 3.0 V.** Symptom: every bias current near zero at
+  the operating point with the divider VREF. Cause: ngspice's transient operating point ramps the
+  sources over too short a time for the start-up circuit's kick. Fix: the configuration's
+  `optran 1 1 1 100n 60u 20u` ramps the supplies over 20 µs and runs 60 µs.
+
 ## khn_split
 
 - **Regulation loop latched off at the first operating point.** Cause: the PMOS level shift has
@@ -75,6 +84,13 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   0.89 V and held the comparing pair on. Fix: both follower outputs are pulled to VSS on PD;
   0.44 nA at fast (split_dc).
 
+- **Copy cascodes out of headroom at 3.0 V and 85 °C.** Symptom: HP(5k) −57.2 dB at ss, typical
+  passives, 85 °C, 3.0 V (−76.4 dB at 3.1 V); the copy cascodes MAC/MBC kept 0.10 V. Cause: 2.39 µA
+  of bias there dropped 0.85 V across each 200 kΩ unit, and VREF was 1.725 V; split_dc fixed IB at
+  2 µA and the outputs at 1.5 V, so it could not see this. Fix: 4 µA a branch over 0.4 V of
+  degeneration and wide-swing cascodes held at least 110 mV into saturation; split_dc sweeps IB
+  1.4 to 2.9 µA and the outputs 1.3 to 1.85 V.
+
 ## khn_hpsum
 
 - **XHP 109 mV above VREF.** Cause: the replica sink was in triode (body effect raises the PMOS
@@ -82,6 +98,11 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
 - **3.3 µA drawn while disabled.** Symptom: idd_off 3330 nA at tt (supply bench). Cause: the
   clamp's gate node B floated high in power-down, so the clamp fed the XHP pull-down switch.
   Fix: B is pulled to VSS on PD; idd_off 2.0 nA at tt and 2.9 nA at fast (supply bench).
+
+- **Replica sink in triode at ff, −40 °C, 3.6 V.** Symptom: MNR at 0.02 V of margin, XHP 98 mV
+  above VREF (review runs). Cause: the strongly inverted replica needed more Vds than the cold,
+  fast corner left. Fix: a weak-inversion replica and the HP DC at 3.4 µA: XHP within ±30 mV of
+  VREF over hpsum_dc's sweep.
 
 ## khn_ota5 and khn_ota3
 
@@ -172,3 +193,22 @@ samples unless they say 100.
   ratio; the MOS oxide moves 4 % against the MIM's 10 % in the corners' pairings. With OTA5's gm at
   0.88 of OTA3's (f0 down 6 %, gm2/C2 unchanged), f0 spans 406 to 569 kHz and BP(5k) −44.42 to
   −47.30 dB over the crossings (the crossing runs in doc/crossings.md name theirs).
+
+## khn_core layout
+
+Figures are from `signoff run signoff/khn_core.toml` (DRC, LVS) and the ac bench on the whole
+circuit with the core extracted.
+
+- **Gate contacts off their devices.** Cause: Tcl's expr divides integers as integers, so a width
+  written as 5 gave a half-width of 2. Fix: every width is taken as a double before the geometry.
+- **Metal4 end caps at Via3 (M4.c1).** Fix: each Metal4 spine runs 0.2 µm past its end vias;
+  the 0.3 µm spines leave 0.05 µm at the vias' sides, which only the end cap rule forbids.
+- **ThickGateOx narrower than 0.86 µm at the rings (TGO.f).** Fix: ring diffusion 0.4 µm, so the
+  oxide around it is 0.94 µm wide.
+- **Metal5 and TopMetal spacing in the capacitor row (M5.f, TM1.b, TM2.a).** Fix: bottom plates
+  0.6 µm apart, TopMetal1 pads 1.64 µm from the top plates, TopMetal2 straps 2.0 µm wide.
+- **Q rising on the extracted core.** Symptom: Q 2.16 at tt and 2.27 at fast with the core
+  extracted (1.96 at tt on the schematic). Cause: the extracted wiring on OTA3's NA and DA nets and
+  OTA5's mirror nets adds lag in the integrator loop. Fix: OTA5's feedback and HP mirrors 16 P and
+  17 N fingers (b11 centred again): Q 1.956 at tt, 1.870 at slow, 2.055 at fast (ac on the
+  extracted core).
