@@ -1,5 +1,6 @@
 # khn_biquad build targets.
-# netlists: render each xschem leaf cell to a SPICE subcircuit in build/netlists/.
+# netlists: render each xschem leaf cell to a SPICE subcircuit in build/netlists/ and print the
+# device count of each cell.
 CELLS   := khn_split khn_ota5 khn_ota3 khn_bias khn_hpsum
 NETDIR  := build/netlists
 XSCHEM  ?= xschem
@@ -9,6 +10,7 @@ export PDK ?= ihp-sg13g2
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
+	@echo "device count:"; python3 tools/device_count.py $^ spice/khn_core.spice
 
 $(NETDIR)/%.spice: xschem/%.sch
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
@@ -72,8 +74,10 @@ check: layout
 # rules: the project's own check of LU.b (every part of N+ within 20 um of a tie) and the
 # wide-line spacing rules on the core layout.
 .PHONY: rules
-rules:
+rules: layout
 	python3 layout/rules.py build/gds/khn_core.gds --cell khn_core
+# it stands in for the kit deck's LU.b and wide-line checks (see signoff/pending)
+check: rules
 
 # crossings: each block's shortest bench and the whole-circuit ac bench at the crossings of
 # signoff/crossings.toml (outside CI), written to doc/crossings.md with the commit they ran on.
