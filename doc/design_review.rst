@@ -1,25 +1,174 @@
-khn_biquad — cases from the second review of the plan
-=====================================================
+khn_biquad design review
+========================
 
-Cases found by reading the plan and the specification, each checked here by the shortest run
-that shows it. Each entry says, in brief, what the case was, whether it held for the plan, and
-what now guards it.
+Every finding of the three reviews, one row each: R1 to R10 from the review of the architecture,
+S1 and S2 from the second review of the plan, D1 to D12 from the review of the first cut. The
+last column names the row, test or run that shows the case closed, with its figure.
 
-1. No row saw the HP or LP passband
------------------------------------
+Runs: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit b4f62bf, the whole circuit
+with khn_core drawn and extracted and the other blocks from their schematics; 30 fixed-seed
+mismatch samples at tt. "Block run" is ``signoff sim signoff/khn_biquad.toml split_dc ota3_ac
+ota5_ac --corner tt --samples 30`` on the same commit (schematics). "Crossings" is ``make
+crossings`` (doc/crossings.md names its commit). Test names are in tests/.
 
-Held for the plan. HP was judged only by an upper bound at 5 kHz and LP not at all, so an HP
-output that passed a tenth of its signal (or none), or a dead LP mirror, would have met every
-row. The ac bench now prints ``hp_2m_db`` (HP at 2 MHz, ideal +0.3 dB) and ``lp_5k_db`` (LP at
-5 kHz, ideal 0 dB), and the project's configuration holds both within ±2 dB at every corner
-(rows ``hp_passband`` and ``lp_passband``). The HP row failed on the first full run (−4.2 to
-−5.7 dB, from the splitter's mirror pole near 1 MHz); after the splitter's mirror was rebuilt it
-reads −0.22 to +0.99 dB and LP +0.05 dB at every corner (the sign-off run named in the README).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
 
-2. The wake bench could pass with a bias current still 5 % from final
----------------------------------------------------------------------
-
-Held for the plan: the bench watched only I(VDD) and the three load currents, and a splitter or
-OTA tail error is hidden from those by the matched sinks and balanced outputs. The wake bench
-now applies the same ±1 % settling test to each khn_bias output (IB_SPLIT, IB5, IB3, IB_HPSUM),
-the splitter's input branch and both OTA tails, and reports the latest time of all of them.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, with its figure
+   * - R1
+     - The stability rows could not be measured: the splitter's regulation loop had no place to
+       break it.
+     - high
+     - Loop-break ports LBA/LBB on khn_split, joined by a wire at the top level; the stb bench
+       breaks the loop there with double injection (two ac runs).
+     - Row stab_split, full run: 70.4 to 73.1° at tt, slow and fast (at least 60°).
+   * - R2
+     - The sensor's DC through 1 MΩ enters the loop and moves X2.
+     - high
+     - IN held near 0.2 V by a regulation whose set point is a bias current into a resistor;
+       each level is shifted by matched PMOS followers.
+     - stb prints IN: 200, 165, 245 mV at tt, slow, fast; row x2_offset: 1.0 to 3.7 mV (at most
+       ±20 mV), full run.
+   * - R3
+     - The all-pass output had no real sink.
+     - medium
+     - The parked all-pass path is removed (D2); the all-pass mode brings it back behind its
+       mode pin, with its own sink.
+     - Pending row modes_br_ap.
+   * - R4
+     - The loop's excess phase cannot be absorbed in C1 and C2.
+     - high
+     - khn_ota5's feedback and HP outputs at b11 = b14 = 1.65 (16 P and 17 N fingers against
+       10 and 10), centred on the extracted core; C1 and C2 in the ratio 4:1.
+     - Rows bp_q, full run: 1.933 to 2.144; hp_5k: −80.41 to −76.66 dB (at most −55).
+   * - R5
+     - The excess-phase budget was inconsistent with the Q window.
+     - medium
+     - Q is judged directly at each corner, and the ring-down near what the f0 and Q rows allow.
+     - Rows bp_q (above), ring and ring_decay, full run: −79.1 to −68.5 dB (at most −40 and −60).
+   * - R6
+     - The splitter's input resistance target was infeasible at its current.
+     - medium
+     - Rin at most 15 kΩ at 500 kHz, printed by split_dc.
+     - Block run: Rin 5.40 to 5.59 kΩ; row func_tt, full run: +0.14 dB.
+   * - R7
+     - The mismatch allocation was not made for the worst of 30 samples.
+     - high
+     - The matched devices are interleaved common-centroid unit arrays with dummies: the
+       splitter's copies over 200 kΩ degeneration, khn_ota3's b21 and b23 arrays.
+     - Row hp_5k_mismatch, full run: worst −46.54 dB (at most −40). Block run: σ(a2 − a1)
+       0.054 %, σ(b23/b21) 0.197 %. The −50 dB stretch row is missed (pending
+       hp_5k_mismatch_stretch).
+   * - R8
+     - The BP(5k) window against the BP zero that the finite Rout at X2 makes, and against the
+       crossings.
+     - medium
+     - Cascoded O_INT, gm2·Rout above 10 000; capacitors half MIM and half MOS (D9).
+     - Block run: gm 9.57 to 10.07 µS, Rout 1.19 to 1.40 GΩ (gm2·Rout about 12 600). Row bp_5k,
+       full run: −47.14 to −45.05 dB; crossings (D9).
+   * - R9
+     - The bias currents fall to about 0.55 times nominal at slow.
+     - medium
+     - The constant-gm bias on rppd; each block's headroom checked over the bias range that the
+       corners give (D10).
+     - Row startup, full run: least bias output 1.53 µA at slow (0.77 times); row func at slow:
+       −1.21 dB; ring at slow −68.5 dB.
+   * - R10
+     - The wake started from an undefined state.
+     - medium
+     - X1, X2 and XHP pulled to VSS in power-down; the wake bench starts from power-up and takes
+       the worse of the first wake and a wake after an EN high-low history.
+     - Row wake, full run: 8.44 to 11.47 µs (at most 20).
+   * - S1
+     - No row saw the HP or LP passband: an HP output at a tenth of its signal, or a dead LP
+       mirror, met every row.
+     - high
+     - The ac bench prints HP at 2 MHz and LP at 5 kHz; rows hold both within ±2 dB.
+     - Rows hp_passband, full run: +0.40 to +1.51 dB (ideal +0.48); lp_passband: +0.03 to
+       +0.07 dB.
+   * - S2
+     - The wake bench could pass with a bias current still 5 % from its final value.
+     - medium
+     - Each bias output, the splitter's input branch and VREF are watched with the same ±1 %.
+     - Row wake (above); test_wake_worst_of_two.
+   * - D1
+     - khn_ota5's small mirror units spread Q under mismatch: bp_q 1.805 to 2.172 over 30
+       samples, X2 offset σ 23 mV.
+     - high
+     - Every mirror a multi-finger device of identical fingers at 2 µA a diode.
+     - Block run: σ(b11) 1.2 %. Rows bp_q_mismatch, full run: 1.938 to 2.145 (σ 2.4 %);
+       bp_5k_mismatch: −46.43 to −45.61 dB; x2_offset_mismatch: −14.1 to +29.5 mV (at most
+       ±60 mV, where khn_ota3's gm has fallen by 1.3 %).
+   * - D2
+     - khn_core was needlessly hard to draw: 929 unit transistors in the two OTAs, 25 sizes.
+     - medium
+     - Cascodes and unmatched mirrors as single multi-finger devices; khn_ota5's mirrors as
+       fewer, larger fingers; the parked all-pass path removed.
+     - ``make netlists`` prints the device count: khn_ota5 46 devices (228 fingers, 13 sizes),
+       khn_ota3 66 devices (129 fingers, 17 sizes); 373 instances in all.
+   * - D3
+     - The supply current had no margin: 97.9 µA at tt, 6 of 30 samples above 100 µA.
+     - medium
+     - All-pass path removed (6.3 µA); HP DC source and the OTAs' mirrors reworked.
+     - Rows idd_on_target, full run: 77.8 µA at tt (at most 90); idd_on_mismatch: 74.4 to
+       84.2 µA (at most 100).
+   * - D4
+     - The stb measure passed a positive-feedback loop (246°).
+     - high
+     - No margin unless the loop gain is positive at 1 kHz; the margin wrapped into
+       (−180°, 180°].
+     - test_stb_positive_feedback_fails_the_row.
+   * - D5
+     - The wake measure passed a branch that never turned on.
+     - high
+     - Each watched current must also end within ±10 % of its enabled operating-point value.
+     - test_wake_dead_branch_fails.
+   * - D6
+     - No wire loads on the OTAs' inner mirror-gate nets.
+     - medium
+     - khn_core drawn and extracted (capacitance) in every run; b11 centred again on the
+       layout.
+     - signoff/khn_core.toml (DRC, LVS, extraction); row bp_q on the extracted core, full run:
+       1.933 to 2.144.
+   * - D7
+     - khn_ota3's b21/b23 match was over its 0.19 % budget (0.236 %), and the table quoted a
+       30-sample block figure as met.
+     - medium
+     - N units 2u/16u, P units 3u/5u.
+     - ota3_ac: σ(b23/b21) 0.184 % over 100 samples, 0.197 % in the block run. The stretch row
+       (−50 dB in the worst of 30) is missed at −46.54 dB: pending hp_5k_mismatch_stretch.
+   * - D8
+     - khn_ota3's A-side diode cascode MPAC in triode (46 mV against 153 mV at tt).
+     - medium
+     - A cascode bias for each side, VCPA and VCPB.
+     - ota3_ac sat_margin_mv: D8_FIGURES
+   * - D9
+     - f0 (625.3 kHz) and BP(5k) (−44.04 dB) at the edges of the crossings.
+     - high
+     - C1 and C2 half cap_cmim, half sg13_hv NMOS gate in the same 4:1 ratio; khn_ota5's gm at
+       0.88 of khn_ota3's; units 23.5 µm MIM and 13.4u/14.4u MOS.
+     - Crossings: D9_FIGURES
+   * - D10
+     - HP(5k) fell to −57.2 dB at ss, 85 °C, 3.0 V: the splitter's copy cascodes kept 0.10 V.
+     - high
+     - 4 µA a branch over 0.4 V of degeneration; wide-swing cascodes; split_dc sweeps the bias
+       1.4 to 2.9 µA and the outputs 1.3 to 1.85 V.
+     - Block run: sat_margin 112 to 141 mV. Crossings: D10_FIGURES
+   * - D11
+     - VREF 1.350 to 1.725 V over the crossings; khn_hpsum's replica sink in triode, XHP 98 mV
+       above VREF at ff, −40 °C, 3.6 V.
+     - medium
+     - VREF from a 31/66 rppd divider of VDD; a weak-inversion replica, HP DC 3.4 µA.
+     - Crossings: D11_FIGURES
+   * - D12
+     - Minor: the ring row at −40 dB passed Q up to about 4; stb, startup and bias_dc loaded the
+       bias lines with stand-ins; stale comments.
+     - low
+     - Row ring_decay at −60 dB; benches/loads.spice joins the real blocks for stb, startup and
+       bias_dc; comments now say 23.5 µm units, +0.48 dB at 2 MHz, VCPA and VCPB.
+     - Row ring_decay, full run: −79.1 to −68.5 dB (at most −60).

@@ -73,8 +73,9 @@ def write(config, results, verdict):
              'This page records each block\'s shortest bench and the whole-circuit ac bench at the '
              'crossings of process, passives, supply and temperature that the specification\'s ranges '
              'allow, beyond the three corners that sign-off judges. The figures come from `make '
-             'crossings` (`python3 tools/crossings.py`, configuration %s) on commit %s%s, %s, on the '
-             'schematics. Nothing here gates a release. A failed run is listed as it failed, and an ac '
+             'crossings` (`python3 tools/crossings.py`, configuration %s) on commit %s%s, %s. The ac '
+             'bench runs the whole circuit with khn_core drawn and extracted and the other blocks on '
+             'their schematics; the block benches run the blocks\' schematics. Nothing here gates a release. A failed run is listed as it failed, and an ac '
              'figure outside the specification\'s limits is marked MISS.'
              % (CONFIG, commit, ' with local changes' if dirty else '', date), '',
              '## Crossings', '',

@@ -3,14 +3,16 @@
 A current-mode OTA-C KHN biquad for IHP SG13G2 (sg13_hv MOS only, one supply of 3.0 to 3.6 V,
 −40 to 85 °C): a duty-cycled 500 kHz, Q = 2 band-pass and high-pass channel filter for an
 ultrasonic ranging chip, enabled only for each ping. A regulated common-gate splitter takes the
-sensor's current; a five-output and a three-output OTA with two grounded cap_cmim capacitors
-make the KHN loop; the high-pass output is the sum HP = Iin − I_LP − I_BP, taken on a summing node
-held at VREF. Its main figure is the HP rejection at 5 kHz under mirror mismatch, won with
-cascoded output mirrors whose matched pairs (the splitter's two copies, the three-output OTA's
-feedback and HP outputs) are interleaved common-centroid unit devices with dummies. A constant-gm
-bias on rppd sets gm ∝ 1/R, with start-up, power-down and a 3-bit f0 trim. Every output carries
-−Isig·H(s) (the splitter inverts); gains are stated in magnitude. The requirement is the khn_biquad
-specification; the design follows its architecture.
+sensor's current; a four-output and a three-output OTA with two grounded capacitors make the KHN
+loop; the high-pass output is the sum HP = Iin − I_LP − I_BP, taken on a summing node held at
+VREF. Its main figure is the HP rejection at 5 kHz under mirror mismatch, won with cascoded output
+mirrors whose matched pairs (the splitter's two copies, the three-output OTA's feedback and HP
+outputs) are interleaved common-centroid unit devices with dummies. C1 and C2 are each half
+cap_cmim and half sg13_hv NMOS gate capacitance in the ratio 4:1, so that the MIM and the gate
+oxide spread partly cancel across the corners. A constant-gm bias on rppd sets gm ∝ 1/R, with
+start-up, power-down and a 3-bit f0 trim. Every output carries −Isig·H(s) (the splitter
+inverts); gains are stated in magnitude. The requirement is the khn_biquad specification; the
+design follows its architecture.
 
 ## Block diagram
 
@@ -20,75 +22,100 @@ specification; the design follows its architecture.
    IN ─► khn_split ─OUT1 (−Iin)─► X1 ─┬─► khn_ota5 ─O_INT (+)─► X2 ─┬─► khn_ota3 ─O_LP (+)─► LP
              │                     C1 ┴     ├─O_FB (−)─► X1       C2 ┴     ├─O_FB (−)─► X1
              │                              ├─O_BP (+)─► BP                └─O_HP (−)─► XHP
-             │                              ├─O_HP (−)─► XHP
-             │                              └─O_AP (−)─► XAP (parked)
+             │                              └─O_HP (−)─► XHP
              └─OUT2 (−Iin)─► XHP ─► khn_hpsum ─► HP = Iin − I_LP − I_BP   (all × −1)
  EN, TRIM2..0 ─► khn_bias ─► IB_SPLIT, IB5, IB3, IB_HPSUM (2 µA each), VREF, PD/PDB ─► every block
- khn_core = khn_ota5 + khn_ota3 + C1 (8 units) + C2 (2 units)
+ khn_core = khn_ota5 + khn_ota3 + C1 (8 units) + C2 (2 units), drawn in layout/khn_core.tcl
 ```
 
 | Cell | Source | What it is |
 |---|---|---|
 | khn_biquad | spice/khn_biquad.spice | top level: VDD VSS EN TRIM2 TRIM1 TRIM0 IN LP BP HP |
-| khn_core | spice/khn_core.spice | both OTAs with C1 and C2 (to be drawn) |
+| khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 55 631 µm² (signoff/khn_core.toml, area row) |
 | khn_split, khn_ota5, khn_ota3, khn_bias, khn_hpsum | xschem/CELL.sch | leaf cells; each is generated from its device table in tools/schgen/CELL.py, which carries the reason for every size |
 
+`make netlists` renders the schematics and prints each cell's device count: 373 instances in all,
+khn_ota5 46 MOS (228 fingers), khn_ota3 66 MOS (129 fingers).
+
 Interfaces, bias convention and polarity: doc/blocks.md. Design failures met: doc/design-notes.md.
-Design-review findings and how each is shown: doc/design_review.rst.
+Design-review findings and how each is shown: doc/design_review.rst. The crossings of process,
+passives, supply and temperature: doc/crossings.md.
 
 ## Results
 
-From `signoff run signoff/khn_biquad.toml` on commit ea363c7 (2026-12-24), the whole circuit on
-transistors from the leaf cells' schematics (no layout yet), at the three corners of the
+From `signoff run signoff/khn_biquad.toml` on commit b4f62bf (2026-12-25): the whole circuit with
+khn_core drawn and extracted (its layout's devices and wiring capacitance) and khn_split,
+khn_bias and khn_hpsum on transistors from their schematics, at the three corners of the
 specification (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −40 °C, wcs passives; fast: ff, 3.6 V, 85 °C,
-bcs passives), with 30 fixed-seed mismatch runs at tt for the mismatch rows. Verdict of that run:
-SIGNOFF FAIL on one item, model_f0, whose bench is not built; it is on the pending list, so with
-that list the verdict is SIGNOFF OPEN. The project's own rows follow the specification's.
+bcs passives), with 30 fixed-seed mismatch samples at tt for the mismatch rows. Every figure below
+is from that circuit; signoff's own wording calls it "on the schematic" because three of the
+four blocks have no layout. The block benches' figures quoted in doc/ are on the schematics.
+Verdict of that run: SIGNOFF OPEN; its one failed item, model_f0, is on the pending list (the
+model is not built yet). The table is printed by `python3 tools/results_table.py
+build/signoff/khn_biquad/report.json signoff/khn_biquad.toml`; rows after the model row are the
+project's own.
 
-| Row | Limit | Range over corners | Worst | Status |
+| Row | Limit | Range | Worst, where | Status |
 |---|---|---|---|---|
-| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 418.95 to 603.83 | 603.83 at fast | met on the schematic |
-| BP quality factor | at least 1.8, at most 2.2  | 1.8893 to 2.115 | 2.115 at fast | met on the schematic |
-| HP gain at 5 kHz | at most -55 dB | -82.517 to -76.623 | -76.623 at slow | met on the schematic |
-| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -72.776 to -45.598 | -45.598 at tt sample 24 | met on the schematic |
-| BP gain at 5 kHz | at least -48, at most -44 dB | -47.554 to -44.332 | -44.332 at slow | met on the schematic |
-| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 10.17 to 15.07 | 15.07 at slow | met on the schematic |
-| Supply current, enabled | at most 100 uA | 97.926 to 97.926 | 97.926 at tt | met on the schematic |
-| Supply current, disabled | at most 100 nA | 3.1313 to 3.1313 | 3.1313 at fast | met on the schematic |
-| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 4.5781 to 4.5781 | 4.5781 at tt | met on the schematic |
-| BP THD, 1 uA peak input at f0 | at most -40 dB | -43.399 to -43.399 | -43.399 at tt | met on the schematic (stretch) |
-| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -72.776 to -45.598 | -45.598 at tt sample 24 | missed on the schematic (stretch) |
-| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | 0.25415 to 0.25415 | 0.25415 at tt | met on the schematic |
-| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -1.938 to 0.25415 | 0.25415 at tt | met on the schematic |
-| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -86.16 to -68.168 | -68.168 at slow | met on the schematic |
-| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 70.653 to 73.019 | 70.653 at fast | met on the schematic |
-| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5339 to 2.661 | 1.5339 at slow | met on the schematic |
-| Model against transistors: f0 error | at most 3 % | — | — | not measured |
-| HP gain at 2 MHz (passband; ideal HP there is +0.3 dB) | at least -2, at most 2 dB | -0.22284 to 0.98747 | 0.98747 at fast | met on the schematic |
-| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.050081 to 0.058234 | 0.058234 at slow | met on the schematic |
-| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 13.391 to 14.969 | 14.969 at fast | met on the schematic |
-| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 74.053 to 130.83 | 130.83 at fast | missed on the schematic (stretch) |
-| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.018807 to 3.1313 | 3.1313 at fast | met on the schematic (stretch) |
-| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 3.6927 to 5.6995 | 5.6995 at fast | met on the schematic (stretch) |
-| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -47.934 to -43.399 | -43.399 at tt | met on the schematic (stretch) |
+| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 445.71 to 557.37 (3 runs) | 557.365 at fast | met |
+| BP quality factor | at least 1.8, at most 2.2 | 1.9332 to 2.144 (3 runs) | 2.144 at fast | met |
+| HP gain at 5 kHz | at most -55 dB | -80.414 to -76.657 (3 runs) | -76.6567 at slow | met |
+| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | met |
+| BP gain at 5 kHz | at least -48, at most -44 dB | -47.136 to -45.052 (3 runs) | -47.1362 at fast | met |
+| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 8.44 to 11.47 (3 runs) | 11.47 at slow | met |
+| Supply current, enabled | at most 100 uA | 77.767 | 77.767 at tt | met |
+| Supply current, disabled | at most 100 nA | 2.04074 | 2.04074 at fast | met |
+| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 3.73959 | 3.73959 at tt | met |
+| BP THD, 1 uA peak input at f0 | at most -40 dB | -41.6046 | -41.6046 at tt | met (stretch) |
+| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | missed (stretch) |
+| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | 0.139059 | 0.139059 at tt | met |
+| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -1.2066 to 0.13906 (3 runs) | 0.139059 at tt | met |
+| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met |
+| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 70.373 to 73.062 (3 runs) | 70.3729 at fast | met |
+| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5339 to 2.6612 (3 runs) | 1.53387 at slow | met |
+| Model against transistors: f0 error | at most 3 % | — | — | not measured: not built yet |
+| HP gain at 2 MHz (passband; ideal HP there is +0.48 dB) | at least -2, at most 2 dB | 0.39625 to 1.5051 (3 runs) | 1.50509 at fast | met |
+| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.033134 to 0.071195 (3 runs) | 0.0711949 at slow | met |
+| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 1.0122 to 3.7297 (3 runs) | 3.72973 at slow | met |
+| BP quality factor, every one of 30 fixed-seed mismatch runs | at least 1.8, at most 2.2 | 1.9376 to 2.145 (30 runs) | 2.14502 at tt sample 7 | met |
+| BP gain at 5 kHz, every one of 30 fixed-seed mismatch runs | at least -48, at most -44 dB | -46.432 to -45.611 (30 runs) | -46.432 at tt sample 22 | met |
+| X2 offset against VREF, every one of 30 fixed-seed mismatch runs (OTA3's input range) | at least -60, at most 60 mV | -14.073 to 29.526 (30 runs) | 29.5257 at tt sample 4 | met |
+| Supply current enabled, nominal, typical (design target) | at most 90 uA | 77.767 | 77.767 at tt | met |
+| Supply current enabled, every one of 30 fixed-seed mismatch runs | at most 100 uA | 74.362 to 84.151 (30 runs) | 84.1511 at tt sample 22 | met |
+| BP ring-down, held near the decay that the f0 and Q rows allow | at most -60 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met |
+| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 58.734 to 104.1 (3 runs) | 104.101 at fast | missed (stretch) |
+| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.02747 to 2.0407 (3 runs) | 2.04074 at fast | met (stretch) |
+| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 3.0681 to 4.4767 (3 runs) | 4.47667 at fast | met (stretch) |
+| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -42.96 to -39.898 (3 runs) | -39.8983 at slow | missed (stretch) |
+
+
+The stretch rows that are missed stand in signoff/pending with their reasons.
 
 ## Commands
 
-Tools the project needs: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with
-pytest and numpy, and `signoff`, the project's sign-off command. signoff's last line is its
-verdict; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which the test command prints).
+Tools the project needs: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen,
+KLayout with its Python module, Python 3 with pytest and numpy, and `signoff`, the project's
+sign-off command. signoff's last line is its verdict; only **SIGNOFF PASS** is signed off (SIGNOFF
+OPEN means that everything that failed is on the pending list, signoff/pending, which the test
+command prints).
 
 The main job, the ac bench at typical (prints bp_f0_khz, bp_q, bp_5k_db, hp_5k_db and more):
 
     make main
 
-The tests (the schematics rendered to netlists, the tests of the benches' own measurements, then
+The tests (the schematics rendered to netlists, khn_core drawn, the project's own LU.b and
+wide-line spacing check on it, the tests of the benches' and tools' own measurements, then
 `signoff run` on every configuration in signoff/):
 
     make check
 
+| Target | What it does |
+|---|---|
+| `make netlists` | renders the schematics to build/netlists/ and prints the device count |
+| `make layout` | draws khn_core into build/gds/khn_core.gds |
+| `make rules` | LU.b and the wide-line spacing rules on the core layout (layout/rules.py) |
+| `make blocks` | the block benches at tt, slow and fast (schematics) |
+| `make crossings` | each block's shortest bench and the ac bench at the crossings of signoff/crossings.toml, written to doc/crossings.md with the commit (outside CI, recorded, not gated) |
+| `make schematics netlists` | after editing a device table in tools/schgen/ |
+
 While designing, one bench at one corner: `signoff sim signoff/khn_biquad.toml BENCH --corner tt`.
-Outside CI, `make crossings` runs each block's shortest bench and the ac bench at the crossings of
-signoff/crossings.toml and writes them to doc/crossings.md.
-After editing a device table: `make schematics netlists`.

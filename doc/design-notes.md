@@ -194,6 +194,13 @@ samples unless they say 100.
   0.88 of OTA3's (f0 down 6 %, gm2/C2 unchanged), f0 spans 406 to 569 kHz and BP(5k) −44.42 to
   −47.30 dB over the crossings (the crossing runs in doc/crossings.md name theirs).
 
+- **BP THD 1.6 dB worse with the MOS halves of C1 and C2.** Symptom: BP THD −39.90 dB at slow
+  and −41.60 dB at tt (full run on commit b4f62bf), where the all-MIM capacitors of commit ac41af1
+  gave −41.53 dB at slow (thd at slow, same benches). Cause: the NMOS gate capacitance changes with
+  the signal swing at X1 and X2, about 0.4 V above the NMOS threshold at slow. Fix: none yet; the
+  MOS halves are what holds f0 and BP(5k) inside the crossings. The typical-corner stretch row is
+  met; the own every-corner stretch row is listed unmet in signoff/pending.
+
 ## khn_core layout
 
 Figures are from `signoff run signoff/khn_core.toml` (DRC, LVS) and the ac bench on the whole
