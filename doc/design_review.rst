@@ -1,15 +1,16 @@
 khn_biquad design review
 ========================
 
-Every finding of the three reviews, one row each: R1 to R10 from the review of the architecture,
-S1 and S2 from the second review of the plan, D1 to D12 from the review of the first cut. The
-last column names the row, test or run that shows the case closed, with its figure.
+Every finding of the reviews, one row each: R1 to R10 from the review of the architecture, S1
+and S2 from the second review of the plan, D1 to D12 from the review of the first cut, C1 and C2
+from the block benches at the crossings. The last column names the row, test or run that shows
+the case closed, with its figure.
 
 Runs: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit b4f62bf, the whole circuit
 with khn_core drawn and extracted and the other blocks from their schematics; 30 fixed-seed
 mismatch samples at tt. "Block run" is ``signoff sim signoff/khn_biquad.toml split_dc ota3_ac
 ota5_ac --corner tt --samples 30`` on the same commit (schematics). "Crossings" is ``make
-crossings`` (doc/crossings.md names its commit). Test names are in tests/.
+crossings`` on commit bed8339 (doc/crossings.md; its "local changes" were edits under doc/ only). Test names are in tests/.
 
 .. list-table::
    :header-rows: 1
@@ -146,25 +147,30 @@ crossings`` (doc/crossings.md names its commit). Test names are in tests/.
      - khn_ota3's A-side diode cascode MPAC in triode (46 mV against 153 mV at tt).
      - medium
      - A cascode bias for each side, VCPA and VCPB.
-     - ota3_ac sat_margin_mv: D8_FIGURES
+     - ``make blocks``: ota3_ac's least saturation margin 147.6 mV at tt, 122.4 at slow, 102.0
+       at fast; crossings: 102.6 to 169.0 mV.
    * - D9
      - f0 (625.3 kHz) and BP(5k) (−44.04 dB) at the edges of the crossings.
      - high
      - C1 and C2 half cap_cmim, half sg13_hv NMOS gate in the same 4:1 ratio; khn_ota5's gm at
        0.88 of khn_ota3's; units 23.5 µm MIM and 13.4u/14.4u MOS.
-     - Crossings: D9_FIGURES
+     - Crossings, 13, on the extracted core: f0 423.2 to 590.0 kHz, BP(5k) −47.54 to
+       −44.61 dB, Q 1.933 to 2.155; no miss.
    * - D10
      - HP(5k) fell to −57.2 dB at ss, 85 °C, 3.0 V: the splitter's copy cascodes kept 0.10 V.
      - high
      - 4 µA a branch over 0.4 V of degeneration; wide-swing cascodes; split_dc sweeps the bias
        1.4 to 2.9 µA and the outputs 1.3 to 1.85 V.
-     - Block run: sat_margin 112 to 141 mV. Crossings: D10_FIGURES
+     - Crossings: HP(5k) −78.04 dB at ss, typical passives, 85 °C, 3.0 V, and −81.09 to
+       −75.91 dB over all 13. Block run: least copy-stack margin 112 to 141 mV over the sweep;
+       see C1.
    * - D11
      - VREF 1.350 to 1.725 V over the crossings; khn_hpsum's replica sink in triode, XHP 98 mV
        above VREF at ff, −40 °C, 3.6 V.
      - medium
      - VREF from a 31/66 rppd divider of VDD; a weak-inversion replica, HP DC 3.4 µA.
-     - Crossings: D11_FIGURES
+     - Crossings: VREF 1.408 to 1.690 V (bias_dc); XHP −4.4 to +13.5 mV from VREF over
+       hpsum_dc's sweep (contract ±30 mV); see C2.
    * - D12
      - Minor: the ring row at −40 dB passed Q up to about 4; stb, startup and bias_dc loaded the
        bias lines with stand-ins; stale comments.
@@ -172,3 +178,19 @@ crossings`` (doc/crossings.md names its commit). Test names are in tests/.
      - Row ring_decay at −60 dB; benches/loads.spice joins the real blocks for stb, startup and
        bias_dc; comments now say 23.5 µm units, +0.48 dB at 2 MHz, VCPA and VCPB.
      - Row ring_decay, full run: −79.1 to −68.5 dB (at most −60).
+   * - C1
+     - khn_split's copy stacks keep 78.9 mV (ss, wcs, 85 °C, 3.0 V) and 85.4 mV (ff, wcs, 85 °C,
+       3.0 V) of saturation margin at the worst point of split_dc's sweep, against 100 mV in
+       the block contract; the output sinks read −24.6 mV of margin at ss, bcs, 85 °C.
+     - low
+     - None: the sweep (bias 1.4 to 2.9 µA, outputs 1.3 to 1.85 V) is wider than one crossing
+       gives (at ss, wcs, 85 °C the bias is 2.05 µA and VREF 1.408 V); the sinks sit at the
+       Vds of the input sink by design, so their ratio to it holds.
+     - Crossings: split_dc per crossing; ac at ss, wcs, 85 °C: HP(5k) −75.98 dB, HP at 2 MHz
+       +0.17 dB.
+   * - C2
+     - khn_hpsum's weak-inversion replica reads −24.9 mV of margin at ss, wcs, −40 °C, 3.0 V.
+     - low
+     - None: the replica sets XHP's level, which holds there (8.1 mV from VREF, 13.5 mV at the
+       worst point of the sweep).
+     - Crossings: hpsum_dc per crossing.

@@ -66,8 +66,9 @@ def write(config, results, verdict):
     corners = config['corner']
     commit = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    dirty = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no'], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # documents do not change a figure, so edits under doc/ do not count as local changes
+    dirty = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', '.',
+                            ':(exclude)doc'], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     date = datetime.date.today().isoformat()
     lines = ['# khn_biquad crossings', '',
              'This page records each block\'s shortest bench and the whole-circuit ac bench at the '
