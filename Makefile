@@ -84,3 +84,13 @@ check: rules
 .PHONY: crossings
 crossings: netlists
 	python3 tools/crossings.py
+
+# statistics: 30 fixed-seed mismatch samples of the block benches and the ac bench at tt, the model
+# bench at tt, then 1000 model draws of HP(5k) beside the transistors (outside CI), written to
+# doc/statistics.md with the commit they ran on.
+.PHONY: statistics
+statistics: netlists layout
+	rm -rf build/statistics
+	signoff sim signoff/khn_biquad.toml split_dc ota3_ac ota5_ac ac --corner tt --samples 30 --out build/statistics/runs -j $(JOBS)
+	signoff sim signoff/khn_biquad.toml model --corner tt --samples 0 --out build/statistics/model
+	python3 model/rejection.py build/statistics

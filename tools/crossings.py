@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = 'signoff/crossings.toml'
 OUT = 'build/crossings'
 DOC = ROOT / 'doc' / 'crossings.md'
-BENCHES = ['ac', 'bias_dc', 'split_dc', 'hpsum_dc', 'ota5_ac', 'ota3_ac']
+BENCHES = ['ac', 'model', 'bias_dc', 'split_dc', 'hpsum_dc', 'ota5_ac', 'ota3_ac']
 RESULT = re.compile(r'^(\w+) (\w+): (.*)$')
 FIGURE = re.compile(r'(\w+)=([^,\s]+)')
 
@@ -71,7 +71,8 @@ def write(config, results, verdict):
                             ':(exclude)doc'], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     date = datetime.date.today().isoformat()
     lines = ['# khn_biquad crossings', '',
-             'This page records each block\'s shortest bench and the whole-circuit ac bench at the '
+             'This page records each block\'s shortest bench, the whole-circuit ac bench and the model '
+             'bench (the model\'s figures beside the transistors\') at the '
              'crossings of process, passives, supply and temperature that the specification\'s ranges '
              'allow, beyond the three corners that sign-off judges. The figures come from `make '
              'crossings` (`python3 tools/crossings.py`, configuration %s) on commit %s%s, %s. The ac '

@@ -1,0 +1,55 @@
+"""HP rejection statistics tests"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'model'))
+import rejection as hpstats  # noqa: E402
+from test_model import ideal  # noqa: E402
+
+
+@pytest.mark.parametrize('values', [[-60.0, -45.0, -80.0], [-45.0, -80.0, -60.0]])
+def test_worst_in_either_order(values):
+    s = hpstats.summary(values)
+    assert s['worst_db'] == -45.0
+    assert s['above_50'] == pytest.approx(1 / 3)
+    assert s['above_40'] == 0.0
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(hpstats.StatisticsError):
+        hpstats.summary([])
+    with pytest.raises(hpstats.StatisticsError):
+        hpstats.summary([-50.0, float('nan')])
+
+
+def test_normal_share_known():
+    # |N(0, 1 %)| beyond 1 % (-40 dB) is 31.7 % of parts; beyond 2 % (-34 dB) 4.6 %
+    assert hpstats.normal_share_above(-40, 0.01) == pytest.approx(0.3173, abs=1e-3)
+    assert hpstats.normal_share_above(20 * np.log10(0.02), 0.01) == pytest.approx(0.0455, abs=1e-3)
+
+
+def test_draws_follow_the_mirror_sigma():
+    # 1 % sigma on b23 alone: the leakage is about |N(0, 1 %)|, so a third of draws exceed -40 dB
+    hp, errors = hpstats.draw_hp(ideal(), {'y23': 0.01}, draws=400)
+    share = np.mean(20 * np.log10(hp) > -40)
+    assert share == pytest.approx(0.317, abs=0.07)
+    hp0, _ = hpstats.draw_hp(ideal(), {'y23': 0.0}, draws=3)
+    assert 20 * np.log10(hp0) == pytest.approx([-80.0] * 3, abs=0.05)
+
+
+def test_sample_figures(tmp_path):
+    for k, value in enumerate(['-61.5', '-48.25']):
+        folder = tmp_path / 'ac' / f'tt_sample_{k + 1}'
+        folder.mkdir(parents=True)
+        (folder / 'run.log').write_text(f'Doing analysis\nhp_5k_db = {value}\n')
+    assert list(hpstats.sample_figures(tmp_path, 'ac', 'hp_5k_db')) == [-61.5, -48.25]
+    with pytest.raises(hpstats.StatisticsError, match='no figure bp_q'):
+        hpstats.sample_figures(tmp_path, 'ac', 'bp_q')
+    with pytest.raises(hpstats.StatisticsError, match='no mismatch samples'):
+        hpstats.sample_figures(tmp_path, 'split_dc', 'split_mismatch_pct')
+    (tmp_path / 'ac' / 'tt_sample_2' / 'run.log').write_text('hp_5k_db = -4x\n')
+    with pytest.raises(hpstats.StatisticsError, match='not a number'):
+        hpstats.sample_figures(tmp_path, 'ac', 'hp_5k_db')
