@@ -37,7 +37,7 @@ schematics:
 # check: the project's test command (README): build from source, then sign-off on every
 # configuration in signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending).
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/datasheet.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 .PHONY: check measures main blocks
@@ -84,3 +84,11 @@ check: rules
 .PHONY: crossings
 crossings: netlists
 	python3 tools/crossings.py
+
+# datasheet: the datasheet's plots in doc/datasheet/ from the benches of signoff/datasheet.toml
+# (outside CI), each PNG's command and commit in doc/datasheet/runs.md; and the layout plot
+# doc/khn_core_layout.png.
+.PHONY: datasheet
+datasheet: netlists layout
+	klayout -zz -r layout/khn_core_png.py
+	python3 tools/datasheet.py
