@@ -16,9 +16,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata gains.data lp_db bp_db hp_db
 * BP peak
+* a measure "when bp_db = its maximum" can miss the sample it is equal to
 let bp_peak_db = vecmax(bp_db)
-meas ac m_peak when bp_db=$&bp_peak_db
-let bp_peak_khz = m_peak / 1e3
+let bp_peak_khz = vecmax((bp_db ge bp_peak_db) * real(frequency)) / 1e3
 echo "bp_peak_khz = $&bp_peak_khz"
 echo "bp_peak_db = $&bp_peak_db"
 .endc
