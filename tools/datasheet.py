@@ -150,10 +150,15 @@ def figure(title, caption):
 
 
 def save(fig, name):
+    import io
     import matplotlib.pyplot as plt
+    from PIL import Image
     path = DOC / name
-    fig.savefig(path, dpi=100)
+    # a 256-colour palette keeps a line plot's PNG at about a third of its RGBA size
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format='png', dpi=100)
     plt.close(fig)
+    Image.open(buffer).convert('RGB').quantize(256).save(path, optimize=True)
     print('wrote %s (%.0f kB)' % (path.relative_to(ROOT), path.stat().st_size / 1e3), flush=True)
 
 
@@ -231,7 +236,7 @@ def plot_trim(config):
         table[corner] = [figures[n] for n in names]
         ax.plot(list(CODES), table[corner], color=COLOUR[corner], marker='o', ms=4, lw=1.2, label=labels[corner])
     ax.axhline(500, color='grey', ls='--', lw=0.8)
-    ax.text(7.1, 500, '500 kHz', va='bottom', ha='right', fontsize=8, color='grey')
+    ax.text(0, 500, ' 500 kHz', va='bottom', ha='left', fontsize=8, color='grey')
     ax.set_xticks(list(CODES), [format(code, '03b') for code in CODES])
     ax.set_xlabel('trim code TRIM2 TRIM1 TRIM0 (100: untrimmed)')
     ax.set_ylabel('f0 (kHz)')
@@ -328,10 +333,10 @@ def main():
         print('datasheet: unreadable data file:', error)
         return 1
     sim = '`%s`' % ' '.join(COMMAND)
-    rows = ['| %s | %s | %s, bench %s, corners %s | %s |' % (png, sim, CONFIG, bench, corners, commit)
-            for png, bench, corners in [('responses.png', 'response', ', '.join(CORNERS)),
-                                        ('wake.png', 'wake_wave', 'tt'),
-                                        ('trim.png', 'trim', ', '.join(CORNERS))]]
+    rows = ['| %s | %s | %s, bench %s, %s | %s |' % (png, sim, CONFIG, bench, corners, commit)
+            for png, bench, corners in [('responses.png', 'response', 'corners ' + ', '.join(CORNERS)),
+                                        ('wake.png', 'wake_wave', 'corner tt'),
+                                        ('trim.png', 'trim', 'corners ' + ', '.join(CORNERS))]]
     notes = []
     if values:
         rows.append('| hp5k_histogram.png | `python3 tools/datasheet.py` | %s | %s |'
