@@ -37,7 +37,7 @@ schematics:
 # check: the project's test command (README): build from source, then sign-off on every
 # configuration in signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending).
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/datasheet.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 .PHONY: check measures main blocks
@@ -94,3 +94,11 @@ statistics: netlists layout
 	signoff sim signoff/khn_biquad.toml split_dc ota3_ac ota5_ac ac --corner tt --samples 30 --out build/statistics/runs -j $(JOBS)
 	signoff sim signoff/khn_biquad.toml model --corner tt --samples 0 --out build/statistics/model
 	python3 model/rejection.py build/statistics
+
+# datasheet: the datasheet's plots in doc/datasheet/ from the benches of signoff/datasheet.toml
+# (outside CI), each PNG's command and commit in doc/datasheet/runs.md; and the layout plot
+# doc/khn_core_layout.png.
+.PHONY: datasheet
+datasheet: netlists layout
+	klayout -zz -r layout/khn_core_png.py
+	python3 tools/datasheet.py
