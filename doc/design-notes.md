@@ -24,6 +24,19 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   zero never leaves ±1 % of its final value. Fix: each final value must also lie within ±10 % of
   the same current at the enabled operating point, else wake_us = 999; the dead branch is a test.
 
+## Model
+
+- **The core's block run read gm 16 % low.** Symptom: gm1 8.36 µS and gm2 9.56 µS in the model's
+  core run at tt, against 9.90 and 11.33 µS later; the model's f0 came out near 405 kHz against
+  the transistors' 497 kHz. Cause: the deck tied TRIM2..0 to VSS, trim code 000, where the bias
+  is about 16 % lower than at the untrimmed code 100. Fix: the block decks drive code 100 as the
+  fixture does.
+- **0.02 dB and 0.1 % of error on the ideal loop.** Symptom: the model's test of the unit-gain
+  KHN read HP(5k) −79.984 dB for −80 dB, and f0 0.12 % low with C2 doubled. Cause: the responses
+  were interpolated linearly in log f, which bends the g + jωC of a node between samples. Fix:
+  linear in f between samples (exact for g + jωC); the model's f0 at tt moved from 496.40 to
+  496.64 kHz against the transistors' 496.95 kHz.
+
 ## khn_bias
 
 - **Core stuck at zero current.** Symptom: IB = 0 at every corner, NG ≈ 1.0 V, NC = 0. Cause: each
