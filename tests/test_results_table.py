@@ -8,10 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'tools'))
 import results_table  # noqa: E402
 
 ROWS = [
-    {'name': 'gain', 'about': 'Gain', 'min': -1, 'max': 1, 'unit': 'dB'},
-    {'name': 'q', 'about': 'Quality factor', 'min': 1.8, 'max': 2.2},
-    {'name': 'spread', 'about': 'Spread, stretch', 'max': -50, 'unit': 'dB', 'stretch': True},
-    {'name': 'model', 'about': 'Model error', 'max': 3, 'unit': '%'},
+    {'name': 'gain', 'about': 'Gain', 'min': -1, 'max': 1, 'unit': 'dB', 'figure': 'ac.gain_db'},
+    {'name': 'q', 'about': 'Quality factor', 'min': 1.8, 'max': 2.2, 'figure': 'ac.q'},
+    {'name': 'spread', 'about': 'Spread, stretch', 'max': -50, 'unit': 'dB', 'stretch': True,
+     'figure': 'ac.hp_db'},
+    {'name': 'model', 'about': 'Model error', 'max': 3, 'unit': '%', 'figure': 'model.f0_err_pct'},
 ]
 
 
@@ -31,21 +32,23 @@ def report(q_status='pass', q_text='2.144 (at least 1.8, at most 2.2) at fast; 3
 def test_known_rows():
     lines = results_table.table(report(), ROWS).splitlines()
     print('\n'.join(lines))
-    assert lines[2] == '| Gain | at least -1, at most 1 dB | 0.25 | 0.25 at tt | met |'
-    assert lines[3] == '| Quality factor | at least 1.8, at most 2.2 | 1.9332 to 2.144 (3 runs) | 2.144 at fast | met |'
+    assert lines[2] == '| Gain | at least -1, at most 1 dB | 0.25 | 0.25 at tt | met | transistors |'
+    assert lines[3] == ('| Quality factor | at least 1.8, at most 2.2 | 1.9332 to 2.144 (3 runs) | 2.144 at fast '
+                        '| met | transistors |')
     assert lines[4] == ('| Spread, stretch | at most -50 dB | -93.6 to -46.5 (30 runs) | -46.5 at tt sample 5 '
-                        '| missed (stretch) |')
-    assert lines[5] == '| Model error | at most 3 % | — | — | not measured: not built yet |'
+                        '| missed (stretch) | transistors |')
+    assert lines[5] == ('| Model error | at most 3 % | — | — | not measured: not built yet '
+                        '| model against transistors |')
 
 
 @pytest.mark.parametrize('state, shown', [('met', 'met (stretch)'), ('missed', 'missed (stretch)')])
 def test_stretch_state_both_ways(state, shown):
-    assert results_table.table(report(stretch_state=state), ROWS).splitlines()[4].endswith(f'| {shown} |')
+    assert results_table.table(report(stretch_state=state), ROWS).splitlines()[4].endswith(f'| {shown} | transistors |')
 
 
 def test_failed_row_is_shown_missed():
     line = results_table.table(report(q_status='fail'), ROWS).splitlines()[3]
-    assert line.endswith('| MISSED |')
+    assert line.endswith('| MISSED | transistors |')
 
 
 def test_garbled_text_fails():
@@ -60,6 +63,6 @@ def test_row_missing_from_report_fails():
 
 def test_missing_report_file_fails(tmp_path, capsys):
     config = tmp_path / 'config.toml'
-    config.write_text('[[spec]]\nname = "gain"\nabout = "Gain"\nmax = 1\n')
+    config.write_text('[[spec]]\nname = "gain"\nabout = "Gain"\nfigure = "ac.gain_db"\nmax = 1\n')
     assert results_table.main(['results_table.py', str(tmp_path / 'absent.json'), str(config)]) == 1
     print('missing report:', capsys.readouterr().err.strip())

@@ -2,8 +2,8 @@
 """Results table of a sign-off run.
 
 Reads the report.json of `signoff run` and the configuration that it ran, and prints a Markdown
-table with one line per [[spec]] row: its description, limit, range over the runs, worst value
-and status. Stretch rows are read from the report's notes. A row of the configuration that the
+table with one line per [[spec]] row: its description, limit, range over the runs, worst value,
+status and what the figure comes from (the model bench, or the transistors of the whole circuit). Stretch rows are read from the report's notes. A row of the configuration that the
 report does not hold, or a line that cannot be read, stops the script.
 
     python3 tools/results_table.py build/signoff/khn_biquad/report.json signoff/khn_biquad.toml
@@ -49,12 +49,12 @@ def table(report, rows):
         match = STRETCH.match(note)
         if match:
             stretch[match['name']] = (match['state'], match['rest'])
-    lines = ['| Row | Limit | Range | Worst, where | Status |', '|---|---|---|---|---|']
+    lines = ['| Row | Limit | Range | Worst, where | Status | From |', '|---|---|---|---|---|---|']
     for row in rows:
         name = row['name']
         if name in items and items[name]['status'] == 'fail' and 'pending' in items[name]:
             lines.append(f"| {row['about']} | {limit_of(row)} | — | — | not measured: "
-                         f"{items[name]['pending'].split(':')[0]} |")
+                         f"{items[name]['pending'].split(':')[0]} | {source(row)} |")
             continue
         if name in items:
             status = {'pass': 'met', 'fail': 'MISSED'}.get(items[name]['status'])
@@ -74,8 +74,14 @@ def table(report, rows):
             span = figure['value']
         limit = f"{figure['limit']} {unit}".strip()
         lines.append(f"| {row['about']} | {limit} | {span} | "
-                     f"{figure['value']} at {figure['where']} | {status} |")
+                     f"{figure['value']} at {figure['where']} | {status} | {source(row)} |")
     return '\n'.join(lines)
+
+
+def source(row):
+    if row['figure'].startswith('model.'):
+        return 'model against transistors'
+    return 'transistors'
 
 
 def limit_of(row):
