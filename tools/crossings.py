@@ -27,11 +27,33 @@ def run(jobs):
         if m and m.group(1) in BENCHES:
             bench, corner, rest = m.groups()
             figures = dict(FIGURE.findall(rest))
-            results[bench, corner] = figures if figures and '=' in rest.split(',')[0] else rest
+            if figures and '=' in rest.split(',')[0]:
+                # signoff's summary line shortens a long list ('and 12 more'): read the run's log
+                figures.update(logged(bench, corner))
+                results[bench, corner] = figures
+            else:
+                results[bench, corner] = rest
             print('  %-9s %-15s %s' % (bench, corner, 'done' if isinstance(results[bench, corner], dict)
                                        else 'FAILED: ' + rest[:100]), flush=True)
     proc.wait()
     return results
+
+
+LOGGED = re.compile(r'^\s*([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$', re.I)
+
+
+def logged(bench, corner):
+    """Every 'name = number' line of a run's log (a deck's run.log or a command's command.log)."""
+    folder = ROOT / OUT / 'spec' / bench / corner
+    figures = {}
+    for name in ('run.log', 'command.log'):
+        log = folder / name
+        if log.is_file():
+            for line in log.read_text().splitlines():
+                m = LOGGED.match(line)
+                if m:
+                    figures[m.group(1)] = m.group(2)
+    return figures
 
 
 def judged(config, results):
