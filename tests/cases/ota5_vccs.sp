@@ -1,0 +1,101 @@
+* khn_ota5 stand-in for ota5_ac
+* Test circuit for the ota5_ac bench's measurement (a test input, not the IP). Each output sources
+* gm times V(INP) - V(INN) through its own pole (a lag known at 500 kHz), plus a fixed DC residue
+* while enabled. O_INT has rout to INN and, in power-down (PD high), a switch of r_switch to VSS.
+* VDD carries ion enabled and ioff disabled. Kit MOS devices with the names that the bench reads
+* sit at a fixed gate drive and 0.8 V of Vds, the one numbered sat_device (in the bench's order)
+* at sat_low.
+* Parameters, given by the test: gm_int, gm_fb, gm_hp, gm_bp (S); tau_int, tau_fb, tau_hp, tau_bp
+* (s); dc_int, dc_fb, dc_hp, dc_bp (A); rout, r_switch (ohm); ion, ioff (A); sat_device (0 for
+* none), sat_low (V).
+.subckt khn_ota5 VDD VSS INP INN O_INT O_FB O_BP O_HP IB PD PDB
+* pin loads
+rbias IB VSS 100k
+* enable
+ben nen VSS v = v(PD) < v(VDD)/2 ? 1 : 0
+* input and the outputs' poles
+ediff ndiff VSS INP INN 1
+rpole_int ndiff nint 1k
+cpole_int nint VSS {tau_int/1k}
+rpole_fb ndiff nfb 1k
+cpole_fb nfb VSS {tau_fb/1k}
+rpole_hp ndiff nhp 1k
+cpole_hp nhp VSS {tau_hp/1k}
+rpole_bp ndiff nbp 1k
+cpole_bp nbp VSS {tau_bp/1k}
+* outputs: current into the node that a pin feeds
+gout_int VSS O_INT nint VSS {gm_int}
+gout_fb VSS O_FB nfb VSS {gm_fb}
+gout_hp VSS O_HP nhp VSS {gm_hp}
+gout_bp VSS O_BP nbp VSS {gm_bp}
+bres_int VSS O_INT i = v(nen)*dc_int
+bres_fb VSS O_FB i = v(nen)*dc_fb
+bres_hp VSS O_HP i = v(nen)*dc_hp
+bres_bp VSS O_BP i = v(nen)*dc_bp
+rout_int O_INT INN {rout}
+bswitch O_INT VSS i = (1 - v(nen))*v(O_INT)/r_switch
+* supply
+bsupply VDD VSS i = v(nen) > 0.5 ? ion : ioff
+* The devices that the bench reads: Vsg or Vgs 1.0 V, sources on their own 3.3 V rail (not VDD,
+* whose current the bench measures).
+vrail nrail VSS 3.3
+vgate_p ngp VSS 2.3
+vgate_n ngn VSS 1.0
+xmpa d1 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd1 d1 VSS {3.3 - (sat_device == 1 ? sat_low : 0.8)}
+xmpac d2 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd2 d2 VSS {3.3 - (sat_device == 2 ? sat_low : 0.8)}
+xmpb d3 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd3 d3 VSS {3.3 - (sat_device == 3 ? sat_low : 0.8)}
+xmpbc d4 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd4 d4 VSS {3.3 - (sat_device == 4 ? sat_low : 0.8)}
+xmpfda d5 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd5 d5 VSS {3.3 - (sat_device == 5 ? sat_low : 0.8)}
+xmpfdac d6 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd6 d6 VSS {3.3 - (sat_device == 6 ? sat_low : 0.8)}
+xmpfdb d7 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd7 d7 VSS {3.3 - (sat_device == 7 ? sat_low : 0.8)}
+xmpfdbc d8 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd8 d8 VSS {3.3 - (sat_device == 8 ? sat_low : 0.8)}
+xmpint d9 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd9 d9 VSS {3.3 - (sat_device == 9 ? sat_low : 0.8)}
+xmpintc d10 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd10 d10 VSS {3.3 - (sat_device == 10 ? sat_low : 0.8)}
+xmpfb d11 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd11 d11 VSS {3.3 - (sat_device == 11 ? sat_low : 0.8)}
+xmpfbc d12 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd12 d12 VSS {3.3 - (sat_device == 12 ? sat_low : 0.8)}
+xmphp d13 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd13 d13 VSS {3.3 - (sat_device == 13 ? sat_low : 0.8)}
+xmphpc d14 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd14 d14 VSS {3.3 - (sat_device == 14 ? sat_low : 0.8)}
+xmpbp d15 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd15 d15 VSS {3.3 - (sat_device == 15 ? sat_low : 0.8)}
+xmpbpc d16 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+vd16 d16 VSS {3.3 - (sat_device == 16 ? sat_low : 0.8)}
+xmt d17 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd17 d17 VSS {sat_device == 17 ? sat_low : 0.8}
+xmna d18 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd18 d18 VSS {sat_device == 18 ? sat_low : 0.8}
+xmnac d19 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd19 d19 VSS {sat_device == 19 ? sat_low : 0.8}
+xmnb d20 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd20 d20 VSS {sat_device == 20 ? sat_low : 0.8}
+xmnbc d21 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd21 d21 VSS {sat_device == 21 ? sat_low : 0.8}
+xmnint d22 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd22 d22 VSS {sat_device == 22 ? sat_low : 0.8}
+xmnintc d23 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd23 d23 VSS {sat_device == 23 ? sat_low : 0.8}
+xmnfb d24 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd24 d24 VSS {sat_device == 24 ? sat_low : 0.8}
+xmnfbc d25 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd25 d25 VSS {sat_device == 25 ? sat_low : 0.8}
+xmnhp d26 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd26 d26 VSS {sat_device == 26 ? sat_low : 0.8}
+xmnhpc d27 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd27 d27 VSS {sat_device == 27 ? sat_low : 0.8}
+xmnbp d28 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd28 d28 VSS {sat_device == 28 ? sat_low : 0.8}
+.ends khn_ota5
+.lib cornerMOShv.lib mos_tt
