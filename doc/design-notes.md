@@ -24,6 +24,12 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   zero never leaves ±1 % of its final value. Fix: each final value must also lie within ±10 % of
   the same current at the enabled operating point, else wake_us = 999; the dead branch is a test.
 
+- **The crossings record lost the model's agreement figures.** Symptom: doc/crossings.md's
+  model table stopped at noise_vn2_na, without f0_err_pct and the other differences (a
+  `make crossings` run on commit 01187dd). Cause: tools/crossings.py read the figures from
+  signoff's one-line summary of each run, which shortens a long list ('and 12 more'). Fix: it
+  reads every 'name = number' line of the run's own log.
+
 ## Model
 
 - **The core's block run read gm 16 % low.** Symptom: gm1 8.36 µS and gm2 9.56 µS in the model's
