@@ -12,7 +12,8 @@ cap_cmim and half sg13_hv NMOS gate capacitance in the ratio 4:1, so that the MI
 oxide spread partly cancel across the corners. A constant-gm bias on rppd sets gm ∝ 1/R, with
 start-up, power-down and a 3-bit f0 trim. Every output carries −Isig·H(s) (the splitter
 inverts); gains are stated in magnitude. The requirement is the khn_biquad specification; the
-design follows its architecture.
+design follows its architecture. doc/datasheet.md is the user guide: pins, enabling, trim,
+results and curves.
 
 ## Block diagram
 
@@ -41,60 +42,88 @@ Interfaces, bias convention and polarity: doc/blocks.md. Design failures met: do
 Design-review findings and how each is shown: doc/design_review.rst. The crossings of process,
 passives, supply and temperature: doc/crossings.md.
 
+## Views
+
+| View | Where |
+|---|---|
+| Schematics | xschem/*.sch, typed out by tools/schgen/CELL.py from each cell's device table |
+| SPICE | build/netlists/ (`make netlists`, from the schematics); spice/khn_core.spice and spice/khn_biquad.spice, hand-written |
+| Layout script | layout/khn_core.tcl (`make layout`), the drawn core; layout/rules.py, the project's own LU.b and wide-line check |
+| Model | model/: the KHN loop's nodal equations on its blocks' responses, with the paper's error terms; the model bench and the HP rejection statistics |
+| Datasheet | doc/datasheet.md, with its plots in doc/datasheet/ (`make datasheet`) |
+| Benches | benches/ (whole circuit), benches/blocks/ (each leaf cell), benches/model/ (the model's block runs), benches/datasheet/ (the plots' runs) |
+
 ## Results
 
-From `signoff run signoff/khn_biquad.toml` on commit b4f62bf (2026-12-25): the whole circuit with
-khn_core drawn and extracted (its layout's devices and wiring capacitance) and khn_split,
-khn_bias and khn_hpsum on transistors from their schematics, at the three corners of the
-specification (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −40 °C, wcs passives; fast: ff, 3.6 V, 85 °C,
-bcs passives), with 30 fixed-seed mismatch samples at tt for the mismatch rows. Every figure below
-is from that circuit; signoff's own wording calls it "on the schematic" because three of the
-four blocks have no layout. The block benches' figures quoted in doc/ are on the schematics.
-Verdict of that run: SIGNOFF OPEN; its one failed item, model_f0, is on the pending list (the
-model is not built yet). The table is printed by `python3 tools/results_table.py
-build/signoff/khn_biquad/report.json signoff/khn_biquad.toml`; rows after the model row are the
-project's own.
+From `signoff run signoff/khn_biquad.toml` on commit 77b44c7 (2026-12-25), verdict **SIGNOFF
+PASS**: the whole circuit with khn_core drawn and extracted (its layout's devices and wiring
+capacitance) and khn_split, khn_bias and khn_hpsum on transistors from their schematics, at the
+three corners of the specification (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −40 °C, wcs passives;
+fast: ff, 3.6 V, 85 °C, bcs passives), with 30 fixed-seed mismatch samples at tt for the mismatch
+rows, and both planted circuit faults caught. "transistors" in the last column is that circuit
+(signoff's own wording calls it "on the schematic", because three of the four blocks have no
+layout); "model against transistors" is the model bench, whose model and transistor runs share
+the corner. The block benches' figures quoted in doc/ are on the schematics. The table is printed
+by `python3 tools/results_table.py build/signoff/khn_biquad/report.json signoff/khn_biquad.toml`;
+rows after the model's f0 row are the project's own. signoff/khn_core.toml (DRC, LVS, extraction,
+the area row and a planted layout slip) ends SIGNOFF OPEN on one tool row of the pending list.
 
-| Row | Limit | Range | Worst, where | Status |
-|---|---|---|---|---|
-| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 445.71 to 557.37 (3 runs) | 557.365 at fast | met |
-| BP quality factor | at least 1.8, at most 2.2 | 1.9332 to 2.144 (3 runs) | 2.144 at fast | met |
-| HP gain at 5 kHz | at most -55 dB | -80.414 to -76.657 (3 runs) | -76.6567 at slow | met |
-| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | met |
-| BP gain at 5 kHz | at least -48, at most -44 dB | -47.136 to -45.052 (3 runs) | -47.1362 at fast | met |
-| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 8.44 to 11.47 (3 runs) | 11.47 at slow | met |
-| Supply current, enabled | at most 100 uA | 77.767 | 77.767 at tt | met |
-| Supply current, disabled | at most 100 nA | 2.04074 | 2.04074 at fast | met |
-| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 3.73959 | 3.73959 at tt | met |
-| BP THD, 1 uA peak input at f0 | at most -40 dB | -41.6046 | -41.6046 at tt | met (stretch) |
-| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | missed (stretch) |
-| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | 0.139059 | 0.139059 at tt | met |
-| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -1.2066 to 0.13906 (3 runs) | 0.139059 at tt | met |
-| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met |
-| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 70.373 to 73.062 (3 runs) | 70.3729 at fast | met |
-| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5339 to 2.6612 (3 runs) | 1.53387 at slow | met |
-| Model against transistors: f0 error | at most 3 % | — | — | not measured: not built yet |
-| HP gain at 2 MHz (passband; ideal HP there is +0.48 dB) | at least -2, at most 2 dB | 0.39625 to 1.5051 (3 runs) | 1.50509 at fast | met |
-| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.033134 to 0.071195 (3 runs) | 0.0711949 at slow | met |
-| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 1.0122 to 3.7297 (3 runs) | 3.72973 at slow | met |
-| BP quality factor, every one of 30 fixed-seed mismatch runs | at least 1.8, at most 2.2 | 1.9376 to 2.145 (30 runs) | 2.14502 at tt sample 7 | met |
-| BP gain at 5 kHz, every one of 30 fixed-seed mismatch runs | at least -48, at most -44 dB | -46.432 to -45.611 (30 runs) | -46.432 at tt sample 22 | met |
-| X2 offset against VREF, every one of 30 fixed-seed mismatch runs (OTA3's input range) | at least -60, at most 60 mV | -14.073 to 29.526 (30 runs) | 29.5257 at tt sample 4 | met |
-| Supply current enabled, nominal, typical (design target) | at most 90 uA | 77.767 | 77.767 at tt | met |
-| Supply current enabled, every one of 30 fixed-seed mismatch runs | at most 100 uA | 74.362 to 84.151 (30 runs) | 84.1511 at tt sample 22 | met |
-| BP ring-down, held near the decay that the f0 and Q rows allow | at most -60 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met |
-| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 58.734 to 104.1 (3 runs) | 104.101 at fast | missed (stretch) |
-| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.02747 to 2.0407 (3 runs) | 2.04074 at fast | met (stretch) |
-| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 3.0681 to 4.4767 (3 runs) | 4.47667 at fast | met (stretch) |
-| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -42.96 to -39.898 (3 runs) | -39.8983 at slow | missed (stretch) |
-
+| Row | Limit | Range | Worst, where | Status | From |
+|---|---|---|---|---|---|
+| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 445.71 to 557.37 (3 runs) | 557.365 at fast | met | transistors |
+| BP quality factor | at least 1.8, at most 2.2 | 1.9332 to 2.144 (3 runs) | 2.144 at fast | met | transistors |
+| HP gain at 5 kHz | at most -55 dB | -80.414 to -76.657 (3 runs) | -76.6567 at slow | met | transistors |
+| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | met | transistors |
+| BP gain at 5 kHz | at least -48, at most -44 dB | -47.136 to -45.052 (3 runs) | -47.1362 at fast | met | transistors |
+| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 8.44 to 11.47 (3 runs) | 11.47 at slow | met | transistors |
+| Supply current, enabled | at most 100 uA | 77.767 | 77.767 at tt | met | transistors |
+| Supply current, disabled | at most 100 nA | 2.04074 | 2.04074 at fast | met | transistors |
+| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 3.73959 | 3.73959 at tt | met | transistors |
+| BP THD, 1 uA peak input at f0 | at most -40 dB | -41.6046 | -41.6046 at tt | met (stretch) | transistors |
+| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | missed (stretch) | transistors |
+| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | 0.139059 | 0.139059 at tt | met | transistors |
+| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -1.2066 to 0.13906 (3 runs) | 0.139059 at tt | met | transistors |
+| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met | transistors |
+| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 70.373 to 73.062 (3 runs) | 70.3729 at fast | met | transistors |
+| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5339 to 2.6612 (3 runs) | 1.53387 at slow | met | transistors |
+| Model against transistors: f0 error | at most 3 % | 0.057212 to 0.061839 (3 runs) | 0.0618386 at tt | met | model against transistors |
+| HP gain at 2 MHz (passband; ideal HP there is +0.48 dB) | at least -2, at most 2 dB | 0.39625 to 1.5051 (3 runs) | 1.50509 at fast | met | transistors |
+| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.033134 to 0.071195 (3 runs) | 0.0711949 at slow | met | transistors |
+| Model against transistors: Q error | at most 2 % | 0.039501 to 0.15514 (3 runs) | 0.155143 at slow | met | model against transistors |
+| Model against transistors: BP gain at 5 kHz, difference | at most 0.26 dB | 0.015147 to 0.015967 (3 runs) | 0.0159674 at slow | met | model against transistors |
+| Model against transistors: HP gain at 5 kHz, difference | at most 1 dB | 0.015227 to 0.13869 (3 runs) | 0.138688 at fast | met | model against transistors |
+| Model against transistors: integrated BP noise, difference | at most 15 % | 4.6476 to 5.0096 (3 runs) | 5.00961 at tt | met | model against transistors |
+| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 1.0122 to 3.7297 (3 runs) | 3.72973 at slow | met | transistors |
+| BP quality factor, every one of 30 fixed-seed mismatch runs | at least 1.8, at most 2.2 | 1.9376 to 2.145 (30 runs) | 2.14502 at tt sample 7 | met | transistors |
+| BP gain at 5 kHz, every one of 30 fixed-seed mismatch runs | at least -48, at most -44 dB | -46.432 to -45.611 (30 runs) | -46.432 at tt sample 22 | met | transistors |
+| X2 offset against VREF, every one of 30 fixed-seed mismatch runs (OTA3's input range) | at least -60, at most 60 mV | -14.073 to 29.526 (30 runs) | 29.5257 at tt sample 4 | met | transistors |
+| Supply current enabled, nominal, typical (design target) | at most 90 uA | 77.767 | 77.767 at tt | met | transistors |
+| Supply current enabled, every one of 30 fixed-seed mismatch runs | at most 100 uA | 74.362 to 84.151 (30 runs) | 84.1511 at tt sample 22 | met | transistors |
+| BP ring-down, held near the decay that the f0 and Q rows allow | at most -60 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met | transistors |
+| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 58.734 to 104.1 (3 runs) | 104.101 at fast | missed (stretch) | transistors |
+| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.02747 to 2.0407 (3 runs) | 2.04074 at fast | met (stretch) | transistors |
+| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 3.0681 to 4.4767 (3 runs) | 4.47667 at fast | met (stretch) | transistors |
+| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -42.96 to -39.898 (3 runs) | -39.8983 at slow | missed (stretch) | transistors |
 
 The stretch rows that are missed stand in signoff/pending with their reasons.
+
+## Model
+
+model/ solves the KHN loop's nodal equations on the frequency responses of its blocks (the
+splitter, the extracted core and khn_hpsum, each simulated with khn_bias at the same corner by
+the model bench), so the mirror gains, the output resistances at X1 and X2 and the mirrors'
+excess phase enter as simulated; it prints the closed forms of the paper "Universal Current-Mode
+OTA-C KHN Biquad" (section IV, A and B) beside them, and the BP noise from each block's noise
+density. Its agreement with the transistors is in the rows above; at the 13 crossings
+(doc/crossings.md) it stays within 0.094 % in f0, 0.18 % in Q, 0.056 dB in BP(5k), 0.083 dB in
+HP(5k) and 4.9 % in noise. `make statistics` draws HP(5k) 1000 times from the block mismatch
+runs' sigma and sets it beside 30 transistor samples (doc/statistics.md).
 
 ## Commands
 
 Tools the project needs: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen,
-KLayout with its Python module, Python 3 with pytest and numpy, and `signoff`, the project's
+KLayout with its Python module, Python 3 with pytest, numpy and scipy (matplotlib for
+`make datasheet`), and `signoff`, the project's
 sign-off command. signoff's last line is its verdict; only **SIGNOFF PASS** is signed off (SIGNOFF
 OPEN means that everything that failed is on the pending list, signoff/pending, which the test
 command prints).
@@ -115,8 +144,9 @@ wide-line spacing check on it, the tests of the benches' and tools' own measurem
 | `make layout` | draws khn_core into build/gds/khn_core.gds |
 | `make rules` | LU.b and the wide-line spacing rules on the core layout (layout/rules.py) |
 | `make blocks` | the block benches at tt, slow and fast (schematics) |
-| `make crossings` | each block's shortest bench and the ac bench at the crossings of signoff/crossings.toml, written to doc/crossings.md with the commit (outside CI, recorded, not gated) |
+| `make crossings` | each block's shortest bench, the ac bench and the model bench at the crossings of signoff/crossings.toml, written to doc/crossings.md with the commit (outside CI, recorded, not gated) |
 | `make datasheet` | the datasheet's plots (responses, wake, f0 against trim code, and the HP(5k) histogram when build/statistics/ holds its inputs) in doc/datasheet/ from the benches of signoff/datasheet.toml, with each plot's command and commit in doc/datasheet/runs.md, and the layout plot doc/khn_core_layout.png (outside CI, recorded, not gated) |
+| `make statistics` | 30 mismatch samples of the block benches and the ac bench at tt, the model bench, and 1000 model draws of HP(5k), written to doc/statistics.md (outside CI, recorded) |
 | `make schematics netlists` | after editing a device table in tools/schgen/ |
 
 While designing, one bench at one corner: `signoff sim signoff/khn_biquad.toml BENCH --corner tt`.

@@ -1,6 +1,6 @@
 # khn_biquad HP rejection statistics
 
-Written by `make statistics` (model/rejection.py) on commit 55a597c with local changes, 2026-12-25, at tt. The mirror ratios' sigma come from 30 fixed-seed mismatch samples of the block benches on the schematics (split_dc, ota3_ac, ota5_ac); the model draws 1000 sets of them (seed 20261225) on its nominal blocks (the model bench at tt, khn_core extracted); the transistor column is the ac bench on the same 30 samples, khn_core extracted.
+Written by `make statistics` (model/rejection.py) on commit c2ba460, 2026-12-25, at tt. The mirror ratios' sigma come from 30 fixed-seed mismatch samples of the block benches on the schematics (split_dc, ota3_ac, ota5_ac); the model draws 1000 sets of them (seed 20261225) on its nominal blocks (the model bench at tt, khn_core extracted); the transistor column is the ac bench on the same 30 samples, khn_core extracted.
 
 | Ratio | Block figure | sigma (%) |
 |---|---|---|
