@@ -353,6 +353,22 @@ OTA5_B = dict(gm_int=9.2e-6, gm_fb=-15.1e-6, gm_hp=-14.9e-6, gm_bp=9.3e-6, tau_i
               sat_device=28, sat_low=0.4)
 
 
+def check_ota_supply_and_margin(fig, out, params, held, devices):
+    """Rout, supply, power-down and saturation figures that both OTA benches print; held is the
+    output whose Rout and power-down pull the bench reads (int for OTA5, fb for OTA3)."""
+    assert fig[f"rout_{held}_mohm"] == pytest.approx(params["rout"] / 1e6, rel=1e-4)
+    assert fig["idd_ua"] == pytest.approx(params["ion"] * 1e6, rel=1e-4)
+    assert fig["idd_off_na"] == pytest.approx(params["ioff"] * 1e9, rel=1e-3)
+    assert fig[f"pd_{held}_ua"] == pytest.approx(OTA_VREF / params["r_switch"] * 1e6, rel=1e-4)
+    meas = measured(out)
+    assert meas["idd_on"] == pytest.approx(params["ion"], rel=1e-4)
+    assert meas["idd_off"] == pytest.approx(params["ioff"], rel=1e-3)
+    assert meas[f"i{held}_off"] == pytest.approx(-OTA_VREF / params["r_switch"], rel=1e-4)
+    margin, device = ota_margin(params, devices)
+    assert fig["sat_margin_mv"] == pytest.approx(margin, abs=0.05)
+    assert least_device(out) == device
+
+
 @pytest.mark.parametrize("params", [OTA5_A, OTA5_B], ids=["least-first", "least-last"])
 def test_ota5_known_outputs(params):
     fig, out, rc = run_bench("blocks/ota5_ac.sp", "ota5_vccs.sp", params)
@@ -368,17 +384,7 @@ def test_ota5_known_outputs(params):
     assert fig["b14"] == pytest.approx(-gm["hp"] / gm["int"], rel=1e-4)
     assert fig["b13"] == pytest.approx(gm["bp"] / gm["int"], rel=1e-4)
     assert fig["b14_b11_pct"] == pytest.approx((gm["hp"] / gm["fb"] - 1) * 100, abs=1e-3)
-    assert fig["rout_int_mohm"] == pytest.approx(params["rout"] / 1e6, rel=1e-4)
-    assert fig["idd_ua"] == pytest.approx(params["ion"] * 1e6, rel=1e-4)
-    assert fig["idd_off_na"] == pytest.approx(params["ioff"] * 1e9, rel=1e-3)
-    assert fig["pd_int_ua"] == pytest.approx(OTA_VREF / params["r_switch"] * 1e6, rel=1e-4)
-    meas = measured(out)
-    assert meas["idd_on"] == pytest.approx(params["ion"], rel=1e-4)
-    assert meas["idd_off"] == pytest.approx(params["ioff"], rel=1e-3)
-    assert meas["iint_off"] == pytest.approx(-OTA_VREF / params["r_switch"], rel=1e-4)
-    margin, device = ota_margin(params, OTA5_DEVICES)
-    assert fig["sat_margin_mv"] == pytest.approx(margin, abs=0.05)
-    assert least_device(out) == device
+    check_ota_supply_and_margin(fig, out, params, "int", OTA5_DEVICES)
 
 
 def test_ota5_missing_output_fails():
@@ -423,17 +429,7 @@ def test_ota3_known_outputs(params):
         assert fig[f"lag_{name}_deg"] == pytest.approx(ota_lag(params, name), abs=1e-3)
     assert fig["b23_b21_pct"] == pytest.approx((gm["hp"] / gm["fb"] - 1) * 100, abs=1e-3)
     assert fig["b22"] == pytest.approx(-gm["lp"] / gm["fb"], rel=1e-4)
-    assert fig["rout_fb_mohm"] == pytest.approx(params["rout"] / 1e6, rel=1e-4)
-    assert fig["idd_ua"] == pytest.approx(params["ion"] * 1e6, rel=1e-4)
-    assert fig["idd_off_na"] == pytest.approx(params["ioff"] * 1e9, rel=1e-3)
-    assert fig["pd_fb_ua"] == pytest.approx(OTA_VREF / params["r_switch"] * 1e6, rel=1e-4)
-    meas = measured(out)
-    assert meas["idd_on"] == pytest.approx(params["ion"], rel=1e-4)
-    assert meas["idd_off"] == pytest.approx(params["ioff"], rel=1e-3)
-    assert meas["ifb_off"] == pytest.approx(-OTA_VREF / params["r_switch"], rel=1e-4)
-    margin, device = ota_margin(params, OTA3_DEVICES)
-    assert fig["sat_margin_mv"] == pytest.approx(margin, abs=0.05)
-    assert least_device(out) == device
+    check_ota_supply_and_margin(fig, out, params, "fb", OTA3_DEVICES)
 
 
 def test_ota3_missing_output_fails():
