@@ -30,6 +30,12 @@ def edited(tmp, case, old, new):
     return os.path.relpath(path, CASES)
 
 
+def run_edited(bench, case, old, new, params):
+    """Run a bench on a copy of a stand-in with one piece of text replaced."""
+    with tempfile.TemporaryDirectory() as tmp:
+        return run_bench(bench, edited(tmp, case, old, new), params)
+
+
 def vdss(points):
     """Vdsat of the stand-ins' kit devices (W 2 um, L 1 um, Vgs or Vsg 1.0 V) at each (kind, |Vds|)
     of POINTS, read from the model in a run of its own."""
@@ -104,9 +110,8 @@ def test_bias_known_outputs(change):
 
 def test_bias_missing_output_fails():
     # A stand-in without IB5: the bench's instance no longer fits, and nothing may be printed.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "bias_outputs.sp", "IB_SPLIT IB5 IB3", "IB_SPLIT IB3")
-        fig, out, rc = run_bench("blocks/bias_dc.sp", case, BIAS)
+    fig, out, rc = run_edited("blocks/bias_dc.sp", "bias_outputs.sp", "IB_SPLIT IB5 IB3", "IB_SPLIT IB3",
+                              BIAS)
     assert failed(out, rc)
     assert not fig
 
@@ -219,24 +224,6 @@ def test_split_known_copies(params, where):
     assert fig["sink_margin_mv"] == pytest.approx(expected["sink_margin_mv"], abs=0.05)
 
 
-def test_split_missing_output_fails():
-    # A stand-in without OUT2: the bench's instance no longer fits, and nothing may be printed.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "split_copies.sp", "IN OUT1 OUT2 IB", "IN OUT1 IB")
-        fig, out, rc = run_bench("blocks/split_dc.sp", case, SPLIT_FIRST)
-    assert failed(out, rc)
-    assert not fig
-
-
-def test_split_missing_device_fails():
-    # A stand-in without the device XMO2C, which the margin reads: the bench must fail.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "split_copies.sp", "xmo2c d11", "xmo2x d11")
-        fig, out, rc = run_bench("blocks/split_dc.sp", case, SPLIT_FIRST)
-    assert failed(out, rc)
-    assert "xmo2c" in out
-
-
 # ---- hpsum_dc: XHP level, input resistance, current gain, sweep worsts, supply, clamp ----
 
 HPSUM_SWEEP = (1.4, 2.0, 2.5, 2.9)  # IB, uA
@@ -292,24 +279,6 @@ def test_hpsum_known_copy(params, where):
     assert fig["replica_margin_mv"] == pytest.approx(expected["replica_margin_mv"], abs=0.05)
     # Gear integration overshoots the clamp's 100 ns edge by a fraction of a millivolt
     assert fig["xhp_min_clamp_mv"] == pytest.approx(expected["xhp_min_clamp_mv"], abs=1.0)
-
-
-def test_hpsum_missing_output_fails():
-    # A stand-in without HP: the bench's instance no longer fits, and nothing may be printed.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "hpsum_copy.sp", "VSS XHP HP VREF", "VSS XHP VREF")
-        fig, out, rc = run_bench("blocks/hpsum_dc.sp", case, HPSUM_FIRST)
-    assert failed(out, rc)
-    assert not fig
-
-
-def test_hpsum_missing_device_fails():
-    # A stand-in without MPCG1, which the replica margin reads: the bench must fail.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "hpsum_copy.sp", "xmpcg1 dcg", "xmpcgx dcg")
-        fig, out, rc = run_bench("blocks/hpsum_dc.sp", case, HPSUM_FIRST)
-    assert failed(out, rc)
-    assert "xmpcg1" in out
 
 
 # ---- ota5_ac, ota3_ac: DC residues, gm, gain ratios, lags, Rout, margin, supply, power-down ----
@@ -387,24 +356,6 @@ def test_ota5_known_outputs(params):
     check_ota_supply_and_margin(fig, out, params, "int", OTA5_DEVICES)
 
 
-def test_ota5_missing_output_fails():
-    # A stand-in without O_HP: the bench's instance no longer fits, and nothing may be printed.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "ota5_vccs.sp", "O_BP O_HP IB", "O_BP IB")
-        fig, out, rc = run_bench("blocks/ota5_ac.sp", case, OTA5_A)
-    assert failed(out, rc)
-    assert not fig
-
-
-def test_ota5_missing_device_fails():
-    # A stand-in without XMNBP, the last device that the margin reads: the bench must fail.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "ota5_vccs.sp", "xmnbp d28", "xmnbx d28")
-        fig, out, rc = run_bench("blocks/ota5_ac.sp", case, OTA5_A)
-    assert failed(out, rc)
-    assert "xmnbp" in out
-
-
 OTA3_A = dict(gm_fb=-12.3e-6, gm_lp=12.4e-6, gm_hp=-12.2e-6, tau_fb=3e-8, tau_lp=6e-9, tau_hp=4e-8,
               dc_fb=-5e-9, dc_lp=3.9e-6, dc_hp=-6e-9, rout=2.2e9, r_switch=5.5e3, ion=25.4e-6,
               ioff=90e-12, vcn_level=1.9, vcp_level=1.6, sat_device=1, sat_low=0.4)
@@ -432,19 +383,40 @@ def test_ota3_known_outputs(params):
     check_ota_supply_and_margin(fig, out, params, "fb", OTA3_DEVICES)
 
 
-def test_ota3_missing_output_fails():
-    # A stand-in without O_LP: the bench's instance no longer fits, and nothing may be printed.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "ota3_vccs.sp", "O_FB O_LP O_HP", "O_FB O_HP")
-        fig, out, rc = run_bench("blocks/ota3_ac.sp", case, OTA3_A)
+# ---- every block bench: a stand-in without a port, a device or a node that the bench reads ----
+
+MISSING_OUTPUT = [
+    ("blocks/split_dc.sp", "split_copies.sp", "IN OUT1 OUT2 IB", "IN OUT1 IB", SPLIT_FIRST),
+    ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "VSS XHP HP VREF", "VSS XHP VREF", HPSUM_FIRST),
+    ("blocks/ota5_ac.sp", "ota5_vccs.sp", "O_BP O_HP IB", "O_BP IB", OTA5_A),
+    ("blocks/ota3_ac.sp", "ota3_vccs.sp", "O_FB O_LP O_HP", "O_FB O_HP", OTA3_A),
+]
+
+
+@pytest.mark.parametrize("bench, case, old, new, params", MISSING_OUTPUT,
+                         ids=["split without OUT2", "hpsum without HP", "ota5 without O_HP",
+                              "ota3 without O_LP"])
+def test_missing_output_fails(bench, case, old, new, params):
+    # the bench's instance no longer fits, and nothing may be printed
+    fig, out, rc = run_edited(bench, case, old, new, params)
     assert failed(out, rc)
     assert not fig
 
 
-def test_ota3_missing_inner_node_fails():
-    # A stand-in without the inner node VCPA, which the bench reads: no vcp_v may be printed.
-    with tempfile.TemporaryDirectory() as tmp:
-        case = edited(tmp, "ota3_vccs.sp", "vcp_hold vcpa", "vcp_hold vcpx")
-        fig, out, rc = run_bench("blocks/ota3_ac.sp", case, OTA3_A)
+MISSING_READ = [
+    ("blocks/split_dc.sp", "split_copies.sp", "xmo2c d11", "xmo2x d11", SPLIT_FIRST, "xmo2c"),
+    ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "xmpcg1 dcg", "xmpcgx dcg", HPSUM_FIRST, "xmpcg1"),
+    ("blocks/ota5_ac.sp", "ota5_vccs.sp", "xmnbp d28", "xmnbx d28", OTA5_A, "xmnbp"),
+    ("blocks/ota3_ac.sp", "ota3_vccs.sp", "vcp_hold vcpa", "vcp_hold vcpx", OTA3_A, "vcpa"),
+]
+
+
+@pytest.mark.parametrize("bench, case, old, new, params, missing", MISSING_READ,
+                         ids=["split without XMO2C", "hpsum without MPCG1", "ota5 without XMNBP",
+                              "ota3 without node VCPA"])
+def test_missing_device_or_node_fails(bench, case, old, new, params, missing):
+    # a device (the last that a margin reads) or a node that the bench reads is gone: the run
+    # must fail and name it
+    fig, out, rc = run_edited(bench, case, old, new, params)
     assert failed(out, rc)
-    assert "vcp_v" not in fig
+    assert missing in out.lower()
