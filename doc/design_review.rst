@@ -3,7 +3,8 @@ khn_biquad design review
 
 Every finding of the reviews, one row each: R1 to R10 from the review of the architecture, S1
 and S2 from the second review of the plan, D1 to D12 from the review of the first cut, C1 and C2
-from the block benches at the crossings. The last column names the row, test or run that shows
+from the block benches at the crossings, V1 to V4 from a reading of the netlists' device tables,
+the benches, the layout script, the tests and the documents after the model was added. The last column names the row, test or run that shows
 the case closed, with its figure.
 
 Runs: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit b4f62bf, the whole circuit
@@ -194,3 +195,30 @@ crossings`` on commit bed8339 (doc/crossings.md; its "local changes" were edits 
      - None: the replica sets XHP's level, which holds there (8.1 mV from VREF, 13.5 mV at the
        worst point of the sweep).
      - Crossings: hpsum_dc per crossing.
+   * - V1
+     - khn_ota5's sizing comments still said 2 µA a diode (and 0.4 µA in the VCN source, "1.2 x
+       the tail current" at O_BP) after its tail went to 0.88 of khn_ota3's: 1.76 µA a diode.
+     - low
+     - The comments are computed from the tail current in the device table.
+     - ``make netlists``: the rendered khn_ota5 netlist is unchanged (diff empty).
+   * - V2
+     - The datasheet's trim bench measured f0 per code with no test of its own.
+     - medium
+     - A known biquad whose gm follows the trim code.
+     - test_trim_f0_per_code (both signs of step), test_trim_missing_source_fails.
+   * - V3
+     - Pieces written twice: the OTAs' pair and tail, OTA3's matched arrays in the layout script,
+       the ac checks and edited-case runs of the tests. The BP peak search stays in three benches
+       (ac, core_ac, the datasheet's trim).
+     - low
+     - One schgen helper, one Tcl proc, shared test helpers. None for the peak search: ngspice's
+       control language has no include that both the benches and their tests take.
+     - xschem/khn_ota3.sch unchanged and khn_ota5.sch changed only in V1's comments; the GDS equal
+       to the former one (KLayout LayoutDiff); each copy of the peak search has its test
+       (test_ac_known_biquad, test_core_ac_known_biquad, test_trim_f0_per_code).
+   * - V4
+     - Figures in the documents that named no run: the core's area, the closed-form Q, the OTAs'
+       gm, O_BP's DC.
+     - low
+     - Each names its run; O_BP's DC is 2.1 µA at tt, not 2.4.
+     - README, doc/datasheet.md, doc/blocks.md.

@@ -17,6 +17,19 @@ set port_map {
     ota3 {VDD VDD VSS VSS INP X2 INN VREF O_FB X1 O_LP LP O_HP XHP IB IB3 PD PD PDB PDB}
     core {VDD VDD VSS VSS X1 X1 X2 X2}
 }
+# OTA3's matched array in the schematic's order (D diode, F O_FB, H O_HP), a dummy at each end:
+# {owner name w l nf drain gate source} for each unit, numbered per letter as in the schematic.
+proc unit_array {prefix w l order drains gate rail} {
+    set devices [list [list ota3 ${prefix}DUM1 $w $l 1 $rail $rail $rail]]
+    set count {D 0 F 0 H 0}
+    foreach letter [split $order ""] {
+        dict incr count $letter
+        lappend devices [list ota3 $prefix$letter[dict get $count $letter] $w $l 1 \
+            [dict get $drains $letter] $gate $rail]
+    }
+    lappend devices [list ota3 ${prefix}DUM2 $w $l 1 $rail $rail $rail]
+    return $devices
+}
 # Rows from the top: kind and devices, left to right, as {owner name w l nf drain gate source},
 # w being one finger's width. A schematic device of ng = k is one device of nf = k. A row holds
 # most of one mirror's gate net, so that its tracks stay short; devices on X1 and X2 sit at the
@@ -25,12 +38,7 @@ set port_map {
 set rows {
     {pmos {
         {ota3 MPFBC 2 1 4 O_FB VCPB SPFB} {ota3 MPBC 2 1 4 DB VCPB SB} {ota3 MPHPC 2 1 4 O_HP VCPB SPHP}
-        {ota3 MPDUM1 3 5 1 VDD VDD VDD}
-        {ota3 MPD1 3 5 1 SB DB VDD} {ota3 MPF1 3 5 1 SPFB DB VDD} {ota3 MPH1 3 5 1 SPHP DB VDD}
-        {ota3 MPH2 3 5 1 SPHP DB VDD} {ota3 MPF2 3 5 1 SPFB DB VDD} {ota3 MPD2 3 5 1 SB DB VDD}
-        {ota3 MPD3 3 5 1 SB DB VDD} {ota3 MPF3 3 5 1 SPFB DB VDD} {ota3 MPH3 3 5 1 SPHP DB VDD}
-        {ota3 MPH4 3 5 1 SPHP DB VDD} {ota3 MPF4 3 5 1 SPFB DB VDD} {ota3 MPD4 3 5 1 SB DB VDD}
-        {ota3 MPDUM2 3 5 1 VDD VDD VDD}
+        @P_ARRAY@
         {ota3 MX 12 4 1 NA VGX DB} {ota3 MSPDB 1 1 1 DB PDB VDD}
         {ota3 MXR1 1 5 1 SXR SXR VDD} {ota3 MXR2 1.5 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD}
         {ota3 MVPB1 0.5 16 1 VCPB VCPB VDD} {ota3 MSPVCPB 1 1 1 VCPB PDB VDD}}}
@@ -52,12 +60,7 @@ set rows {
         {ota5 MPBP 0.5 2.5 16 SBP DA VDD} {ota5 MPBPC 1 1 4 O_BP VCP SBP} {ota5 MVN1 0.5 2.5 1 VCN DA VDD}}}
     {nmos {
         {ota3 MNFBC 2 1 2 O_FB VCN TNFB} {ota3 MNAC 2 1 2 NA VCN TA} {ota3 MNHPC 2 1 2 O_HP VCN TNHP}
-        {ota3 MNDUM1 2 16 1 VSS VSS VSS}
-        {ota3 MND1 2 16 1 TA NA VSS} {ota3 MNF1 2 16 1 TNFB NA VSS} {ota3 MNH1 2 16 1 TNHP NA VSS}
-        {ota3 MNH2 2 16 1 TNHP NA VSS} {ota3 MNF2 2 16 1 TNFB NA VSS} {ota3 MND2 2 16 1 TA NA VSS}
-        {ota3 MND3 2 16 1 TA NA VSS} {ota3 MNF3 2 16 1 TNFB NA VSS} {ota3 MNH3 2 16 1 TNHP NA VSS}
-        {ota3 MNH4 2 16 1 TNHP NA VSS} {ota3 MNF4 2 16 1 TNFB NA VSS} {ota3 MND4 2 16 1 TA NA VSS}
-        {ota3 MNDUM2 2 16 1 VSS VSS VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
+        @N_ARRAY@ {ota3 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
         {ota5 MNFBC 1 1 2 O_FB VCN TFB} {ota5 MNFB 0.5 8 17 TFB NA VSS}
         {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 2 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
@@ -83,6 +86,10 @@ set rows {
         {core XM1C 6.7 14.4 2 VSS X1 VSS} {core XM1D 6.7 14.4 2 VSS X1 VSS}
         {core MDUM2 6.7 14.4 2 VSS VSS VSS}}}
 }
+# the matched arrays typed out by unit_array in place of their marks
+set rows [string map [list \
+    @P_ARRAY@ [unit_array MP 3 5 DFHHFDDFHHFD {D SB F SPFB H SPHP} DB VDD] \
+    @N_ARRAY@ [unit_array MN 2 16 DFHHFDDFHHFD {D TA F TNFB H TNHP} NA VSS]] $rows]
 # MIM row, left to right: a = C1 unit on X1, b = C2 unit on X2, d = dummy (both plates on VSS).
 # Units are 23.5 um squares; a dummy is 6 um wide, enough to give the end units the same
 # neighbourhood as the others.

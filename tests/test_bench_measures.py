@@ -80,6 +80,27 @@ def run_bench(bench, case, params=None, vdd=3.3, keep=None):
     return figures, out, proc.returncode
 
 
+def run_edited(bench, case, old, new, params, keep=None):
+    """Run a bench on a copy of a test circuit with one piece of text replaced."""
+    circuit = (CASES / case).read_text()
+    assert old in circuit
+    with tempfile.TemporaryDirectory() as tmp:
+        edited = Path(tmp) / ("edited_" + case)
+        edited.write_text(circuit.replace(old, new))
+        return run_bench(bench, os.path.relpath(edited, CASES), params, keep=keep)
+
+
+def check_biquad(fig, f0, q, kbp, x2off):
+    """The figures that the ac and core_ac benches share, against the known biquad."""
+    bp5, _, lp5 = biquad(5e3, f0, q, kbp)
+    assert fig["bp_f0_khz"] == pytest.approx(f0 / 1e3, rel=2e-3)
+    assert fig["bp_q"] == pytest.approx(q, rel=1e-2)
+    assert fig["bp_peak_db"] == pytest.approx(20 * math.log10(kbp), abs=0.02)
+    assert fig["bp_5k_db"] == pytest.approx(20 * math.log10(abs(bp5)), abs=0.02)
+    assert fig["lp_5k_db"] == pytest.approx(20 * math.log10(abs(lp5)), abs=0.01)
+    assert fig["x2_offset_mv"] == pytest.approx(x2off * 1e3, abs=0.01)
+
+
 def failed(out, rc):
     return rc != 0 or "error" in out.lower()
 
@@ -98,26 +119,17 @@ def biquad(f, f0, q, kbp):
 def test_ac_known_biquad(f0, q, kbp, x2off):
     fig, out, rc = run_bench("ac.sp", "ac_biquad.sp", dict(f0=f0, q=q, kbp=kbp, x2off=x2off))
     assert not failed(out, rc), out[-2000:]
-    bp5, hp5, lp5 = biquad(5e3, f0, q, kbp)
+    check_biquad(fig, f0, q, kbp, x2off)
+    _, hp5, _ = biquad(5e3, f0, q, kbp)
     _, hp2m, _ = biquad(2e6, f0, q, kbp)
-    assert fig["bp_f0_khz"] == pytest.approx(f0 / 1e3, rel=2e-3)
-    assert fig["bp_q"] == pytest.approx(q, rel=1e-2)
-    assert fig["bp_peak_db"] == pytest.approx(20 * math.log10(kbp), abs=0.02)
-    assert fig["bp_5k_db"] == pytest.approx(20 * math.log10(abs(bp5)), abs=0.02)
     assert fig["hp_5k_db"] == pytest.approx(20 * math.log10(abs(hp5)), abs=0.05)
     assert fig["hp_2m_db"] == pytest.approx(20 * math.log10(abs(hp2m)), abs=0.02)
-    assert fig["lp_5k_db"] == pytest.approx(20 * math.log10(abs(lp5)), abs=0.01)
-    assert fig["x2_offset_mv"] == pytest.approx(x2off * 1e3, abs=0.01)
 
 
 def test_ac_missing_output_fails():
     # The HP reading source is gone: the measurement must not print an HP figure.
-    circuit = (CASES / "ac_biquad.sp").read_text()
-    with tempfile.TemporaryDirectory() as tmp:
-        case = Path(tmp) / "ac_no_hp.sp"
-        case.write_text(circuit.replace("vihp hpn 0 0", "rhpx hpn 0 1"))
-        fig, out, rc = run_bench("ac.sp", os.path.relpath(case, CASES),
-                                 dict(f0=5e5, q=2, kbp=1, x2off=0))
+    fig, out, rc = run_edited("ac.sp", "ac_biquad.sp", "vihp hpn 0 0", "rhpx hpn 0 1",
+                              dict(f0=5e5, q=2, kbp=1, x2off=0))
     assert failed(out, rc)
     assert "hp_5k_db" not in fig
 
@@ -125,12 +137,8 @@ def test_ac_missing_output_fails():
 def test_ac_no_peak_fails():
     # A BP output with no peak in the band (a flat copy of the input): no -3 dB crossing, so the
     # bandwidth measure fails and no Q is printed.
-    circuit = (CASES / "ac_biquad.sp").read_text()
-    with tempfile.TemporaryDirectory() as tmp:
-        case = Path(tmp) / "ac_flat.sp"
-        case.write_text(circuit.replace("gbp 0 bpn x1 0 {kbp*gm}", "fbp 0 bpn vin 1"))
-        fig, out, rc = run_bench("ac.sp", os.path.relpath(case, CASES),
-                                 dict(f0=5e5, q=2, kbp=1, x2off=0))
+    fig, out, rc = run_edited("ac.sp", "ac_biquad.sp", "gbp 0 bpn x1 0 {kbp*gm}", "fbp 0 bpn vin 1",
+                              dict(f0=5e5, q=2, kbp=1, x2off=0))
     assert failed(out, rc)
     assert "bp_q" not in fig
 
@@ -152,13 +160,7 @@ def test_core_ac_known_biquad(f0, q, kbp, x2off):
         fig, out, rc = run_bench("core_ac.sp", core_case(tmp), dict(f0=f0, q=q, kbp=kbp, x2off=x2off),
                                  keep=set())
     assert not failed(out, rc), out[-2000:]
-    bp5, _, lp5 = biquad(5e3, f0, q, kbp)
-    assert fig["bp_f0_khz"] == pytest.approx(f0 / 1e3, rel=2e-3)
-    assert fig["bp_q"] == pytest.approx(q, rel=1e-2)
-    assert fig["bp_peak_db"] == pytest.approx(20 * math.log10(kbp), abs=0.02)
-    assert fig["bp_5k_db"] == pytest.approx(20 * math.log10(abs(bp5)), abs=0.02)
-    assert fig["lp_5k_db"] == pytest.approx(20 * math.log10(abs(lp5)), abs=0.01)
-    assert fig["x2_offset_mv"] == pytest.approx(x2off * 1e3, abs=0.01)
+    check_biquad(fig, f0, q, kbp, x2off)
 
 
 def test_core_ac_missing_bp_fails():
@@ -168,6 +170,26 @@ def test_core_ac_missing_bp_fails():
         fig, out, rc = run_bench("core_ac.sp", case, dict(f0=5e5, q=2, kbp=1, x2off=0), keep=set())
     assert failed(out, rc)
     assert "bp_f0_khz" not in fig and "bp_5k_db" not in fig
+
+
+# ---- datasheet trim: f0 at each of the eight codes ----
+
+@pytest.mark.parametrize("f0,step", [(420e3, 0.05), (500e3, -0.04)])
+def test_trim_f0_per_code(f0, step):
+    # f0 rises (or falls) by step a code; a swapped bit or code number breaks the straight line
+    fig, out, rc = run_bench("datasheet/trim.sp", "trim_biquad.sp", dict(f0=f0, q=2.0, step=step),
+                             keep={"vdd"})
+    assert not failed(out, rc), out[-2000:]
+    for code in range(8):
+        expect = f0 * (1 + step * code) / 1e3
+        assert fig[f"f0_code{code}_khz"] == pytest.approx(expect, rel=2e-3), code
+
+
+def test_trim_missing_source_fails():
+    # A circuit without the TRIM0 source: the bench's alter fails and the run must say so.
+    fig, out, rc = run_edited("datasheet/trim.sp", "trim_biquad.sp", "vtrim0 trim0 0 0", "rtrim0 trim0 0 1",
+                              dict(f0=420e3, q=2.0, step=0.05), keep={"vdd"})
+    assert failed(out, rc)
 
 
 # ---- wake: the worse of two wakes, in both orders ----

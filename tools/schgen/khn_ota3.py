@@ -38,13 +38,8 @@ for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 
 n, p, f = sch.n, sch.p, sch.fingers
 
 # input pair and tail
-sch.section('Pair and tail')
-n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
-sch.nmos('MT', 'TAIL', 'IB', 'VSS', '4u', '5u', 1, comment='MT: tail 4 uA = 2 x IB, two fingers of the IB diode', ng=2)
-n('M1A', 'DA', 'INP', 'TAIL', *UNIT, 1, 'pair unit, INP side: 1u/5u at 1 uA as the bias core\'s unit, so gm tracks 1/R')
-n('M2A', 'DB', 'INN', 'TAIL', *UNIT, 1, 'pair unit, INN side')
-n('M2B', 'DB', 'INN', 'TAIL', *UNIT, 1, '')
-n('M1B', 'DA', 'INP', 'TAIL', *UNIT, 1, '')
+sch.pair_and_tail(UNIT, '4u', 'tail 4 uA = 2 x IB, two fingers of the IB diode',
+                  '1u/5u at 1 uA as the bias core\'s unit, so gm tracks 1/R')
 
 # A side: fast multi-finger mirrors
 sch.section('A side')

@@ -34,7 +34,7 @@ notes = ['khn_ota5: OTA of the BP integrator. Diode-loaded NMOS pair, every outp
          % (PF + NFA + NFB),
          'a diode is 10 fingers at half the tail current, so a copy of k fingers has gain k/10.',
          'O_INT + = P(A)10 + N(B)10. O_FB - = O_HP - = P(B)%d + N(A)%d: b11 = b14 = %.2f.' % (KP, KN, (KP + KN) / 20),
-         'O_BP + = P(A)16 - N(B)4: signal 0.8i + 0.2i = i, DC 1.2 x the tail current (2.1 uA) sourced for its load.',
+         'O_BP + = P(A)16 - N(B)4: signal 0.8i + 0.2i = i, DC 1.2 x a diode\'s current (%.1f uA) sourced for its load.' % (0.6 * ITAIL),
          'Pair: four unit devices in the order A B B A at the bias core\'s current density.',
          'PD high: all gates to their rail, O_INT to VSS.']
 sch = Schematic('khn_ota5', title='khn_ota5', notes=notes, dx=700, dy=200, rows=20)
@@ -46,17 +46,12 @@ for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 
 n, p, f = sch.n, sch.p, sch.fingers
 
 # input pair and tail
-sch.section('Pair and tail')
-n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
-sch.nmos('MT', 'TAIL', 'IB', 'VSS', TAIL, '5u', 1, comment='MT: tail %.2f uA, %.2f x IB: gm1 = %.2f gm2 puts f0 on the centre of the crossings while gm2/C2 sets BP(5k)' % (ITAIL, ITAIL / 2, GM), ng=2)
-n('M1A', 'DA', 'INP', 'TAIL', *UNIT, 1, 'pair unit, INP side: %s/%s at %.2f uA, the bias core\'s current density, so gm tracks 1/R' % (UNIT + (ITAIL / 4,)))
-n('M2A', 'DB', 'INN', 'TAIL', *UNIT, 1, 'pair unit, INN side')
-n('M2B', 'DB', 'INN', 'TAIL', *UNIT, 1, '')
-n('M1B', 'DA', 'INP', 'TAIL', *UNIT, 1, '')
+sch.pair_and_tail(UNIT, TAIL, 'tail %.2f uA, %.2f x IB: gm1 = %.2f gm2 puts f0 on the centre of the crossings while gm2/C2 sets BP(5k)' % (ITAIL, ITAIL / 2, GM),
+                  '%s/%s at %.2f uA, the bias core\'s current density, so gm tracks 1/R' % (UNIT + (ITAIL / 4,)))
 
 # PMOS diode loads, wide-swing cascoded
 sch.section('PMOS mirrors')
-f('p', 'MPA', 'SA', 'DA', 'VDD', PF, 10, 'A-side diode, 10 fingers at 2 uA: moderate inversion, about 1 % a path and a 13 MHz node pole')
+f('p', 'MPA', 'SA', 'DA', 'VDD', PF, 10, 'A-side diode, 10 fingers at %.2f uA: moderate inversion, about 1 %% a path and a 13 MHz node pole' % (ITAIL / 2))
 f('p', 'MPAC', 'DA', 'VCP', 'SA', ('1u', '1u'), 4, 'diode cascode: the diode sees the Vsd of its copies')
 f('p', 'MPB', 'SB', 'DB', 'VDD', PF, 10, 'B-side diode')
 f('p', 'MPBC', 'DB', 'VCP', 'SB', ('1u', '1u'), 4, '')
@@ -81,7 +76,7 @@ pout('BP', 'DA', 'O_BP', 16, 'O_BP +: P(A) x1.6')
 
 # NMOS diodes and their copies
 sch.section('NMOS mirrors')
-f('n', 'MNA', 'TNA', 'NA', 'VSS', NFA, 10, 'NMOS diode A, 10 fingers at 2 uA; N(A) feeds only O_FB and O_HP, outside the integrator loop, so its fingers are long for matching (b11)')
+f('n', 'MNA', 'TNA', 'NA', 'VSS', NFA, 10, 'NMOS diode A, 10 fingers at %.2f uA; N(A) feeds only O_FB and O_HP, outside the integrator loop, so its fingers are long for matching (b11)' % (ITAIL / 2))
 f('n', 'MNAC', 'NA', 'VCN', 'TNA', ('1u', '1u'), 2, 'diode cascode')
 f('n', 'MNB', 'TNB', 'NB', 'VSS', NFB, 10, 'NMOS diode B: N(B) carries O_INT inside the loop, so its fingers are short for a high pole')
 f('n', 'MNBC', 'NB', 'VCN', 'TNB', ('1u', '1u'), 2, '')
@@ -92,7 +87,7 @@ f('n', 'MNBP', 'O_BP', 'NB', 'VSS', NFB, 4, 'O_BP +: N(B) x0.4, no cascode: the 
 
 # cascode gate bias
 sch.section('Cascode biases')
-f('p', 'MVN1', 'VCN', 'DA', 'VDD', PF, 1, 'VCN source: a finger of A and one of B, 0.4 uA, signal cancels')
+f('p', 'MVN1', 'VCN', 'DA', 'VDD', PF, 1, 'VCN source: a finger of A and one of B, %.2f uA, signal cancels' % (ITAIL / 10))
 f('p', 'MVN2', 'VCN', 'DB', 'VDD', PF, 1, '')
 n('MVN', 'VCN', 'VCN', 'VSS', '0.5u', '16u', 1, 'VCN diode: about 1.2 V, 0.4 V across the NMOS mirrors')
 n('MVP', 'VCP', 'IB', 'VSS', '0.5u', '5u', 1, 'VCP sink: 0.5 uA from IB')

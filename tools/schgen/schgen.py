@@ -87,6 +87,17 @@ class Schematic:
         """An sg13_hv_pmos whose comment reads 'NAME: c' (no text when c is empty)."""
         self.pmos(name, d, g, s, w, l, m, comment='%s: %s' % (name, c) if c else '')
 
+    def pair_and_tail(self, unit, tail_w, tail_comment, unit_comment):
+        """An OTA's input stage: the IB diode (the unit device 2u/5u), a two-finger tail MT from
+        it, and four pair units in the order A B B A."""
+        self.section('Pair and tail')
+        self.n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
+        self.nmos('MT', 'TAIL', 'IB', 'VSS', tail_w, '5u', 1, comment='MT: ' + tail_comment, ng=2)
+        self.n('M1A', 'DA', 'INP', 'TAIL', *unit, 1, 'pair unit, INP side: ' + unit_comment)
+        self.n('M2A', 'DB', 'INN', 'TAIL', *unit, 1, 'pair unit, INN side')
+        self.n('M2B', 'DB', 'INN', 'TAIL', *unit, 1, '')
+        self.n('M1B', 'DA', 'INP', 'TAIL', *unit, 1, '')
+
     def unit_array(self, kind, prefix, order, drains, gate, size, labels, first_note, rail):
         """One row of matched unit devices in ORDER (letters), each unit its own instance (its own
         mismatch draw), with a dummy at each end tied off to RAIL. drains/labels map letter ->

@@ -32,7 +32,7 @@ results and curves.
 | Cell | Source | What it is |
 |---|---|---|
 | khn_biquad | spice/khn_biquad.spice | top level: VDD VSS EN TRIM2 TRIM1 TRIM0 IN LP BP HP |
-| khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 55 631 µm² (signoff/khn_core.toml, area row) |
+| khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 55 631 µm² (the area row of signoff/khn_core.toml, CI on commit 4a5461e) |
 | khn_split, khn_ota5, khn_ota3, khn_bias, khn_hpsum | xschem/CELL.sch | leaf cells; each is generated from its device table in tools/schgen/CELL.py, which carries the reason for every size |
 
 `make netlists` renders the schematics and prints each cell's device count: 373 instances in all,

@@ -128,7 +128,8 @@ HP at 5 kHz under mismatch, the 30 transistor samples and the model's 1000 draws
 
 ![HP(5k) histogram](datasheet/hp5k_histogram.png)
 
-The drawn core, khn_core (both OTAs with C1 and C2; 55 631 µm²):
+The drawn core, khn_core (both OTAs with C1 and C2; 55 631 µm², the area row of
+`signoff run signoff/khn_core.toml` in CI on commit 4a5461e):
 
 ![khn_core layout](khn_core_layout.png)
 
@@ -160,8 +161,8 @@ drawn 1000 times on the model at tt, beside the ac bench on 30 transistor sample
 | rms HP leakage | 0.00202 | 0.00212 |
 
 The model draws each ratio's error as normal about zero with the block runs' sigma; 30 transistor
-samples show the tail beyond their worst few only coarsely. The closed forms without the mirrors' lag give Q = 1.29 at b11 = 1.65
-(model bench, tt); the lag of about 17° in the loop at 500 kHz raises it to the 2.03 that the
+samples show the tail beyond their worst few only coarsely. The closed forms without the mirrors' lag give Q = 1.29 at b11 = 1.65 (the model bench at tt in the full run on
+77b44c7); the lag of about 17° in the loop at 500 kHz raises it to the 2.03 that the
 nodal solution and the transistors show, which is why b11 sits above 1.
 
 ## Views
