@@ -1,24 +1,19 @@
-khn_core ac: BP and LP responses of the core to a current into X1
-* khn_core alone, biased by khn_bias (enabled, trim code 100). The signal is a current source
-* into X1 (AC 1, no DC: the splitter's cascoded output stands there in the whole circuit).
-* BP and LP drive the loads of the whole-circuit fixture; XHP goes into khn_hpsum, whose HP
-* output drives the same load. IB_SPLIT goes into a copy of the splitter's input diode.
+khn_core ac: BP and LP responses of the core alone to a current into X1
+* khn_core alone between ideal sources: IB5 and IB3 from current sources of the corner's bias
+* current {ib}, VREF and C1's lower plate C1B from voltage sources at the corner's VREF {vref}
+* (khn_hpsum holds C1B there in the whole circuit), PD low and PDB high. The signal is a current
+* source into X1 (AC 1, no DC: the splitter's cascoded output stands there in the whole circuit).
+* BP and LP drive the loads of the whole-circuit fixture.
 * Prints bp_f0_khz (BP peak), bp_q, bp_peak_db, bp_5k_db, lp_5k_db, x2_offset_mv (X2 against VREF).
 * Gains are 20*log10(|I_out/Isig|).
 vdd VDD 0 {vdd}
-ven en_drv 0 {vdd}
-ren en_drv EN 1k
-vtrim2 trim2_drv 0 {vdd}
-rtrim2 trim2_drv TRIM2 1k
-vtrim1 trim1_drv 0 0
-rtrim1 trim1_drv TRIM1 1k
-vtrim0 trim0_drv 0 0
-rtrim0 trim0_drv TRIM0 1k
-xbias VDD 0 EN TRIM2 TRIM1 TRIM0 VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB khn_bias
-xdut VDD 0 X1 XHP LP BP VREF IB5 IB3 PD PDB khn_core
-xhpsum VDD 0 XHP HP VREF IB_HPSUM PD PDB khn_hpsum
-* the splitter's input diode (its device MNB)
-xsplitib IB_SPLIT IB_SPLIT 0 0 sg13_hv_nmos w=8u l=8u ng=1 m=4
+vpd PD 0 0
+vpdb PDB 0 {vdd}
+ib5 VDD IB5 {ib}
+ib3 VDD IB3 {ib}
+vref VREF 0 {vref}
+vc1b C1B VREF 0
+xdut VDD 0 X1 C1B LP BP VREF IB5 IB3 PD PDB khn_core
 isig 0 X1 dc 0 ac 1
 * loads: a diode-connected sg13_hv_nmos (W 4 um, L 2 um) with a mirror twin into 1.65 V;
 * the 0 V source in series with the diode reads the output current
@@ -30,13 +25,9 @@ vibp BP bp_d 0
 xbpd bp_d bp_d 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 xbpm bp_m bp_d 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 vbpm bp_m 0 1.65
-vihp HP hp_d 0
-xhpd hp_d hp_d 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xhpm hp_m hp_d 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-vhpm hp_m 0 1.65
 .control
 op
-let x2_offset_mv = (v(xdut.x2) - v(vref)) * 1e3
+let x2_offset_mv = (v(xdut.x2) - v(VREF)) * 1e3
 echo "x2_offset_mv = $&x2_offset_mv"
 ac dec 100 1k 10meg
 let bpdb = db(i(vibp))

@@ -1,14 +1,16 @@
 * Bias loads fixture
 * khn_loads: the blocks that khn_bias feeds, joined as in khn_biquad, with each IB line, VREF,
-* PD/PDB and the splitter's loop-break ports LBA/LBB brought out (the bench joins or breaks them).
+* PD/PDB and the loop-break ports of the splitter (LBA/LBB) and of khn_hpsum's sense loop
+* (SLBA/SLBB) brought out (the bench joins or breaks them).
 * The sensor sits on IN (the bench supplies Isig); LP, BP and HP each drive their next stage.
 .include ../spice/khn_core.spice
-.subckt khn_loads VDD VSS VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB IN LBA LBB
-xsplit VDD VSS IN X1 XHP IB_SPLIT PD PDB LBA LBB khn_split
-xcore VDD VSS X1 XHP LP BP VREF IB5 IB3 PD PDB khn_core
-xhpsum VDD VSS XHP HP VREF IB_HPSUM PD PDB khn_hpsum
+.subckt khn_loads VDD VSS VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB IN LBA LBB SLBA SLBB
+xsplit VDD VSS IN X1 IB_SPLIT PD PDB LBA LBB khn_split
+xcore VDD VSS X1 C1B LP BP VREF IB5 IB3 PD PDB khn_core
+xhpsum VDD VSS C1B X1 HP VREF IB_HPSUM PD PDB SLBA SLBB khn_hpsum
 * wire loads as in khn_biquad
-xwhp XHP VSS cparasitic C=25f
+xwx1 X1 VSS cparasitic C=15f
+xwc1b C1B VSS cparasitic C=15f
 xwlp LP VSS cparasitic C=15f
 xwbp BP VSS cparasitic C=15f
 xwhpo HP VSS cparasitic C=15f

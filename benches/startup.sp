@@ -26,7 +26,7 @@ vis IBS nis 0
 vi5 IB5 ni5 0
 vi3 IB3 ni3 0
 vih IBH nih 0
-xloads VDD 0 VREF nis ni5 ni3 nih PD PDB IN LB LB khn_loads
+xloads VDD 0 VREF nis ni5 ni3 nih PD PDB IN LB LB SLB SLB khn_loads
 .option method=gear reltol=1e-4
 .control
 * Each case: set its parameters, rerun, and take the least of the four IB_* window averages over

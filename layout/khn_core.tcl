@@ -11,34 +11,22 @@
 
 # ---- Devices ----
 # Each OTA's ports on the core's nets; its other nets are its own. The core's own devices (the
-# MOS halves of C1 and C2) are on the core's nets.
+# MOS half of C2) are on the core's nets.
 set port_map {
-    ota5 {VDD VDD VSS VSS INP X1 INN VREF O_INT X2 O_FB X1 O_BP BP O_HP XHP IB IB5 PD PD PDB PDB}
-    ota3 {VDD VDD VSS VSS INP X2 INN VREF O_FB X1 O_LP LP O_HP XHP IB IB3 PD PD PDB PDB}
+    ota5 {VDD VDD VSS VSS INP X1 INN VREF O_INT X2 O_FB X1 O_BP BP IB IB5 PD PD PDB PDB}
+    ota3 {VDD VDD VSS VSS INP X2 INN VREF O_FB X1 O_LP LP IB IB3 PD PD PDB PDB}
     core {VDD VDD VSS VSS X1 X1 X2 X2}
-}
-# OTA3's matched array in the schematic's order (D diode, F O_FB, H O_HP), a dummy at each end:
-# {owner name w l nf drain gate source} for each unit, numbered per letter as in the schematic.
-proc unit_array {prefix w l order drains gate rail} {
-    set devices [list [list ota3 ${prefix}DUM1 $w $l 1 $rail $rail $rail]]
-    set count {D 0 F 0 H 0}
-    foreach letter [split $order ""] {
-        dict incr count $letter
-        lappend devices [list ota3 $prefix$letter[dict get $count $letter] $w $l 1 \
-            [dict get $drains $letter] $gate $rail]
-    }
-    lappend devices [list ota3 ${prefix}DUM2 $w $l 1 $rail $rail $rail]
-    return $devices
 }
 # Rows from the top: kind and devices, left to right, as {owner name w l nf drain gate source},
 # w being one finger's width. A schematic device of ng = k is one device of nf = k. A row holds
 # most of one mirror's gate net, so that its tracks stay short; devices on X1 and X2 sit at the
-# left, near the spines. An input pair's units are in the order A B B A between the halves of
-# its tail; the matched arrays keep the schematic's order with their dummies.
+# left, near the spines. Each input pair is a cross-coupled quad over two rows: A B above B A,
+# the columns aligned because both rows begin with the same devices, so the halves have equal
+# centroids and moments in both axes; a tail half heads each row.
 set rows {
     {pmos {
-        {ota3 MPFBC 2 1 4 O_FB VCPB SPFB} {ota3 MPBC 2 1 4 DB VCPB SB} {ota3 MPHPC 2 1 4 O_HP VCPB SPHP}
-        @P_ARRAY@
+        {ota3 MPFBC 2 1 4 O_FB VCPB SPFB} {ota3 MPBC 2 1 4 DB VCPB SB}
+        {ota3 MPFB 3 5 4 SPFB DB VDD} {ota3 MPB 3 5 4 SB DB VDD}
         {ota3 MX 12 4 1 NA VGX DB} {ota3 MSPDB 1 1 1 DB PDB VDD}
         {ota3 MXR1 1 5 1 SXR SXR VDD} {ota3 MXR2 1.5 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD}
         {ota3 MVPB1 0.5 16 1 VCPB VCPB VDD} {ota3 MSPVCPB 1 1 1 VCPB PDB VDD}}}
@@ -51,7 +39,6 @@ set rows {
         {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 16 SFB DB VDD}
         {ota5 MPB 0.5 2.5 10 SB DB VDD} {ota5 MPBC 1 1 4 DB VCP SB} {ota5 MSPDB 1 1 1 DB PDB VDD}
         {ota5 MPFDB 0.5 2.5 10 SFDB DB VDD} {ota5 MPFDBC 1 1 4 NB VCP SFDB}
-        {ota5 MPHP 0.5 2.5 16 SHP DB VDD} {ota5 MPHPC 1 1 4 O_HP VCP SHP}
         {ota5 MVN2 0.5 2.5 1 VCN DB VDD} {ota5 MVP1 0.5 8 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
     {pmos {
         {ota5 MPINTC 3 3 4 O_INT VCP SINT} {ota5 MPINT 0.5 2.5 10 SINT DA VDD}
@@ -59,47 +46,41 @@ set rows {
         {ota5 MPFDA 0.5 2.5 10 SFDA DA VDD} {ota5 MPFDAC 1 1 4 NA VCP SFDA}
         {ota5 MPBP 0.5 2.5 16 SBP DA VDD} {ota5 MPBPC 1 1 4 O_BP VCP SBP} {ota5 MVN1 0.5 2.5 1 VCN DA VDD}}}
     {nmos {
-        {ota3 MNFBC 2 1 2 O_FB VCN TNFB} {ota3 MNAC 2 1 2 NA VCN TA} {ota3 MNHPC 2 1 2 O_HP VCN TNHP}
-        @N_ARRAY@ {ota3 MSWNA 1 1 1 NA PD VSS}}}
+        {ota3 MNFBC 2 1 2 O_FB VCN TNFB} {ota3 MNAC 2 1 2 NA VCN TA}
+        {ota3 MNFB 2 16 4 TNFB NA VSS} {ota3 MNA 2 16 4 TA NA VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
         {ota5 MNFBC 1 1 2 O_FB VCN TFB} {ota5 MNFB 0.5 8 17 TFB NA VSS}
         {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 2 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
         {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 3 3 2 O_INT VCN TINT} {ota5 MNINT 0.5 3 10 TINT NB VSS}
         {ota5 MNB 0.5 3 10 TNB NB VSS} {ota5 MNBC 1 1 2 NB VCN TNB} {ota5 MSWNB 1 1 1 NB PD VSS}
-        {ota5 MNBP 0.5 3 4 O_BP NB VSS}
-        {ota5 MNHP 0.5 8 17 THP NA VSS} {ota5 MNHPC 1 1 2 O_HP VCN THP}}}
+        {ota5 MNBP 0.5 3 4 O_BP NB VSS}}}
     {nmos {
         {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M1A 1 5 1 DA INP TAIL} {ota3 M2A 1 5 1 DB INN TAIL}
-        {ota3 M2B 1 5 1 DB INN TAIL} {ota3 M1B 1 5 1 DA INP TAIL} {ota3 MT 2 5 1 TAIL IB VSS}
         {ota5 MT 1.76 5 1 TAIL IB VSS} {ota5 M1A 0.88 5 1 DA INP TAIL} {ota5 M2A 0.88 5 1 DB INN TAIL}
-        {ota5 M2B 0.88 5 1 DB INN TAIL} {ota5 M1B 0.88 5 1 DA INP TAIL} {ota5 MT 1.76 5 1 TAIL IB VSS}
         {ota3 MSWOFB 1 1 1 O_FB PD VSS}
         {ota5 MB 2 5 1 IB IB VSS} {ota5 MSWIB 1 1 1 IB PD VSS} {ota5 MVP 0.5 5 1 VCP IB VSS}
-        {ota3 MB 2 5 1 IB IB VSS} {ota3 MSWIB 1 1 1 IB PD VSS} {ota3 MVPA 0.5 5 1 VCPA IB VSS}
+        {ota3 MB 2 5 1 IB IB VSS} {ota3 MSWIB 1 1 1 IB PD VSS} {ota3 MVPA 0.5 5 1 VCPA IB VSS}}}
+    {nmos {
+        {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M2B 1 5 1 DB INN TAIL} {ota3 M1B 1 5 1 DA INP TAIL}
+        {ota5 MT 1.76 5 1 TAIL IB VSS} {ota5 M2B 0.88 5 1 DB INN TAIL} {ota5 M1B 0.88 5 1 DA INP TAIL}
         {ota3 MVPB 0.5 5 1 VCPB IB VSS} {ota3 MXS 1 10 1 VGX IB VSS}
         {ota5 MVN 0.5 16 1 VCN VCN VSS} {ota5 MSWVCN 1 1 1 VCN PD VSS}
         {ota3 MVN2 4 1 1 VCN VCN VCX} {ota3 MVN3 2 16 1 VCX VCX VSS} {ota3 MSWVCN 1 1 1 VCN PD VSS}}}
     {nmos {
-        {core MDUM1 6.7 14.4 2 VSS VSS VSS}
-        {core XM1A 6.7 14.4 2 VSS X1 VSS} {core XM1B 6.7 14.4 2 VSS X1 VSS} {core XM2 6.7 14.4 2 VSS X2 VSS}
-        {core XM1C 6.7 14.4 2 VSS X1 VSS} {core XM1D 6.7 14.4 2 VSS X1 VSS}
-        {core MDUM2 6.7 14.4 2 VSS VSS VSS}}}
+        {core MDUM1 6.7 14.4 2 VSS VSS VSS} {core XM2 6.7 14.4 2 VSS X2 VSS} {core MDUM2 6.7 14.4 2 VSS VSS VSS}}}
 }
-# the matched arrays typed out by unit_array in place of their marks
-set rows [string map [list \
-    @P_ARRAY@ [unit_array MP 3 5 DFHHFDDFHHFD {D SB F SPFB H SPHP} DB VDD] \
-    @N_ARRAY@ [unit_array MN 2 16 DFHHFDDFHHFD {D TA F TNFB H TNHP} NA VSS]] $rows]
-# MIM row, left to right: a = C1 unit on X1, b = C2 unit on X2, d = dummy (both plates on VSS).
-# Units are 23.5 um squares; a dummy is 6 um wide, enough to give the end units the same
-# neighbourhood as the others.
-set cap_row daabaad
+# MIM row, left to right: a = C1 unit (top plate X1, bottom plate C1B), b = C2 unit (top plate
+# X2, bottom plate VSS), d = dummy (both plates on VSS). Units are 23.5 um squares; a dummy is
+# 6 um wide, enough to give the end units the same neighbourhood as the others. C2 sits next to
+# the west dummy, so that the bottom plates form two plates: VSS (dummy and C2) and C1B.
+set cap_row dbaaaaaaaad
 set cap_net {a X1 b X2 d VSS}
 set cap_l 23.5
 set cap_w {a 23.5 b 23.5 d 6}
-set ports {VDD VSS X1 XHP LP BP VREF IB5 IB3 PD PDB}
+set ports {VDD VSS X1 C1B LP BP VREF IB5 IB3 PD PDB}
 set labels {X2}
-set quiet {X1 X2}          ;# integrator nodes: own tracks at the channel's foot, a pitch apart
+set quiet {X1 X2 VREF}     ;# integrator nodes and VREF: own tracks at the channel's foot, a pitch apart
 
 # ---- Rules and pitches (um) ----
 # Device geometry follows the kit generator's own rule values.
@@ -114,6 +95,8 @@ set track_w 0.3
 set track_p 0.8
 set chan_gap 0.6           ;# device bottom to first track, last track to next rail
 set spine_w 0.3
+set supply_w 2.0           ;# VDD and VSS spines
+set vref_gap 2.4           ;# VREF spine to its neighbours, edge to edge (BP and LP run beside it)
 set spine_p 0.6
 set cap_spine_p 4.0        ;# around the VSS, X1 and X2 spines: room for the TopMetal stacks
 set ring_w 0.6             ;# ring Metal1 width; its diffusion is 0.4 (ThickGateOx stays 0.86 wide)
@@ -218,8 +201,9 @@ foreach n [concat $ports $labels [lsort [dict keys $uses]]] {
 set sx [expr {-$margin}]
 set prev ""
 foreach n [lreverse $spine_nets] {
-    set w [expr {$n in {VDD VSS} ? 2 * $spine_w : $spine_w}]
+    set w [expr {$n in {VDD VSS} ? $supply_w : $spine_w}]
     set gap [expr {$prev eq "" ? 0 : ($n in {VSS X1 X2} || $prev in {VSS X1 X2} ? $cap_spine_p : $spine_p) - $spine_w}]
+    if {$n eq "VREF" || $prev eq "VREF"} { set gap [expr {max($gap, $vref_gap)}] }
     dict set spine_x $n [expr {$sx - $gap - $w / 2}]
     set sx [expr {$sx - $gap - $w}]
     set prev $n
@@ -294,10 +278,17 @@ dict for {r tr} $tracks {
 foreach r $row_y {
     lassign $r kind rail_net yr
     set xs [dict get $spine_x $rail_net]
-    rect m3 [expr {$xs - 0.15}] [expr {$yr - 0.45}] [expr {$xs + 0.15}] [expr {$yr + 0.45}]
-    via via2 $xs [expr {$yr + 0.25}]
-    via via3 $xs [expr {$yr - 0.25}]
-    dict lappend spine_y $rail_net [expr {$yr - 0.25}]
+    # 2 x 2 cuts of Via2 in the rail and of Via3 on a Metal3 pad just below it (the channel
+    # of the row above starts just above the rail)
+    set yp [expr {$yr - 1.1}]
+    rect m3 [expr {$xs - 0.45}] [expr {$yp - 0.45}] [expr {$xs + 0.45}] [expr {$yr + 0.45}]
+    foreach dx {-0.21 0.21} {
+        foreach dy {-0.21 0.21} {
+            via via2 [expr {$xs + $dx}] [expr {$yr + $dy}]
+            via via3 [expr {$xs + $dx}] [expr {$yp + $dy}]
+        }
+    }
+    dict lappend spine_y $rail_net $yp
 }
 
 # Rings: n+ around the n-well, p+ around the device rows
@@ -343,6 +334,7 @@ set hl [expr {$cap_l / 2}]
 set cy [expr {$py1 - $ring_w / 2 - 2 * $bus_gap - $hl - $cap_bot_out}]
 set x 0.0
 set ci 0
+set prev_plate ""
 foreach u [split $cap_row ""] {
     set w [dict get $cap_w $u]
     set hw [expr {$w / 2}]
@@ -350,8 +342,12 @@ foreach u [split $cap_row ""] {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $cap_l]
     select cell [getcell $cell child 0 0 parent [g $cx]um [g $cy]um]
     identify C[incr ci]$u
-    # bottom plates joined at their middle into one VSS plate
-    if {$ci > 1} { rect m5 [expr {$x - $cap_gap - 0.1}] [expr {$cy - 2}] [expr {$x + 0.1}] [expr {$cy + 2}] }
+    # bottom plates of the same net joined at their middle: VSS (west dummy and C2) and C1B
+    set plate [expr {$u eq "a" ? "C1B" : "VSS"}]
+    if {$ci > 1 && $plate eq $prev_plate} {
+        rect m5 [expr {$x - $cap_gap - 0.1}] [expr {$cy - 2}] [expr {$x + 0.1}] [expr {$cy + 2}]
+    }
+    set prev_plate $plate
     set ht [expr {$hl - $cap_top_in}]
     set wt [expr {$hw - $cap_top_in}]
     set h [expr {$strap_w / 2}]
@@ -363,8 +359,9 @@ foreach u [split $cap_row ""] {
         rect m7 $cx [expr {$cy - $h}] [expr {$xt + $side * $h}] [expr {$cy + $h}]
         stack $xt $cy 0
         rect m5 $cx [expr {$cy - 2.25}] [expr {$xt + $side * 0.5}] [expr {$cy + 1.5}]
-        if {$ci == 1} { set vss_tap [list $xt $cy] }
+        if {$ci == 1} { set vss_tap [list $xt $cy] } else { set east_tap [list $xt $cy] }
     } else {
+        if {$u eq "a"} { set c1b_x $cx }
         # C1 units strap down to the X1 bus, C2 units up to the X2 bus; two TopVia2 a plate
         set s [expr {$u eq "a" ? -1 : 1}]
         set yv [expr {$cy + $s * ($ht - 2 * $strap_w - 0.5)}]
@@ -392,6 +389,20 @@ set xs [dict get $spine_x VSS]
 rect m5 [expr {$xs - 0.5}] [expr {$yt - 1.5}] $xt [expr {$yt + 1.5}]
 via via4 $xs $yt
 dict lappend spine_y VSS $yt
+# the east dummy's plates to the west dummy over a Metal5 strip above the row, clear of the
+# X2 bus stack
+set yv [expr {$cy + $hl + $cap_bot_out + $bus_gap + 2.5}]
+lassign $east_tap xe ye
+rect m5 $xt [expr {$yv - 0.5}] $xe [expr {$yv + 0.5}]
+foreach xd [list $xt $xe] { rect m5 [expr {$xd - 0.5}] [expr {$ye + 1.5}] [expr {$xd + 0.5}] $yv }
+# C1's bottom plate to the C1B spine over a Metal5 strip below the row, clear of the X1 bus stack
+set yc [expr {$cy - $hl - $cap_bot_out - 2.0}]
+set plate_net C1B
+set xs [dict get $spine_x $plate_net]
+rect m5 [expr {$xs - 0.5}] [expr {$yc - 0.5}] [expr {$c1b_x + 0.5}] [expr {$yc + 0.5}]
+rect m5 [expr {$c1b_x - 0.5}] $yc [expr {$c1b_x + 0.5}] [expr {$cy - $hl}]
+via via4 $xs $yc
+dict lappend spine_y $plate_net $yc
 set bottom_edge [expr {$cy - $hl - $cap_bot_out - $bus_gap - 2.25}]
 
 # ---- Spines and port labels ----
@@ -399,9 +410,10 @@ set top_y [expr {$py2 + $ring_w / 2}]
 foreach n $spine_nets {
     set xs [dict get $spine_x $n]
     set ys [dict get $spine_y $n]
-    set w [expr {$n in {VDD VSS} ? 2 * $spine_w : $spine_w}]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set w [expr {$n in {VDD VSS} ? $supply_w : $spine_w}]
+    set cap [expr {$n in {VDD VSS} ? 0.6 : 0.3}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $cap}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $cap}]
     if {$n in $ports} { set y2 $top_y }
     rect m4 [expr {$xs - $w / 2}] $y1 [expr {$xs + $w / 2}] $y2
     box values [g $xs]um [g [expr {$y2 - 0.2}]]um [g $xs]um [g [expr {$y2 - 0.2}]]um

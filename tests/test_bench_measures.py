@@ -274,7 +274,10 @@ def test_startup_least_current(k, least):
     assert fig["ibias_min_ua"] == pytest.approx(min(least.values()), abs=1e-3)
 
 
-# ---- stb: phase margin and crossover of a known two-pole loop ----
+# ---- stb: phase margin and crossover of two known two-pole loops ----
+
+STB_SOURCES = {"vinj", "iinj", "vinjs", "iinjs"}
+
 
 def two_pole(a0, f2):
     f = np.logspace(3, 9, 200001)
@@ -283,26 +286,38 @@ def two_pole(a0, f2):
     return f[k] / 1e6, 180 + np.degrees(np.angle(t[k]))
 
 
-@pytest.mark.parametrize("a0,f2", [(100, 2e6), (300, 400e3)])
-def test_stb_known_loop(a0, f2):
-    fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=a0, f2=f2), keep={"vinj", "iinj"})
+def run_stb(a0, f2, a0s, f2s):
+    return run_bench("stb.sp", "stb_loop.sp", dict(a0=a0, f2=f2, a0s=a0s, f2s=f2s), keep=STB_SOURCES)
+
+
+@pytest.mark.parametrize("split,sense", [((100, 2e6), (300, 400e3)), ((300, 400e3), (100, 2e6))])
+def test_stb_known_loops(split, sense):
+    # Two different loops, in both places: each loop's figures come from its own ports.
+    fig, out, rc = run_stb(*split, *sense)
     assert not failed(out, rc), out[-2000:]
-    ugf, pm = two_pole(a0, f2)
-    assert fig["split_t_1k"] == pytest.approx(a0 / abs(1 + 1j * 1e3 / 10e3), rel=1e-3)
-    assert fig["split_ugf_mhz"] == pytest.approx(ugf, rel=0.01)
-    assert fig["split_pm_deg"] == pytest.approx(pm, abs=0.5)
+    for loop, (a0, f2) in (("split", split), ("sense", sense)):
+        ugf, pm = two_pole(a0, f2)
+        assert fig[f"{loop}_t_1k"] == pytest.approx(a0 / abs(1 + 1j * 1e3 / 10e3), rel=1e-3)
+        assert fig[f"{loop}_ugf_mhz"] == pytest.approx(ugf, rel=0.01)
+        assert fig[f"{loop}_pm_deg"] == pytest.approx(pm, abs=0.5)
     assert fig["stb_in_mv"] == pytest.approx(200, abs=0.01)
 
 
-def test_stb_no_crossing_fails_the_row():
+@pytest.mark.parametrize("loop", ["split", "sense"])
+def test_stb_no_crossing_fails_the_row(loop):
     # A loop gain below 1 everywhere has no crossover: the figure is -999, which fails the row.
-    fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=0.5, f2=2e6), keep={"vinj", "iinj"})
-    assert fig["split_pm_deg"] == -999
+    weak, good = (0.5, 2e6), (100, 2e6)
+    fig, out, rc = run_stb(*(weak if loop == "split" else good), *(good if loop == "split" else weak))
+    assert fig[f"{loop}_pm_deg"] == -999
+    other = "sense" if loop == "split" else "split"
+    assert fig[f"{other}_pm_deg"] > 0
 
 
-def test_stb_positive_feedback_fails_the_row():
+@pytest.mark.parametrize("loop", ["split", "sense"])
+def test_stb_positive_feedback_fails_the_row(loop):
     # The second stage's sign reversed: the loop gain is negative at low frequency, so the loop
     # feeds back positively and has no phase margin, whatever its phase at the crossover.
-    fig, out, rc = run_bench("stb.sp", "stb_loop.sp", dict(a0=-100, f2=2e6), keep={"vinj", "iinj"})
-    assert fig["split_pm_deg"] == -999
-    assert fig["split_ugf_mhz"] == -999
+    bad, good = (-100, 2e6), (100, 2e6)
+    fig, out, rc = run_stb(*(bad if loop == "split" else good), *(good if loop == "split" else bad))
+    assert fig[f"{loop}_pm_deg"] == -999
+    assert fig[f"{loop}_ugf_mhz"] == -999

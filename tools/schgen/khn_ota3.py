@@ -3,7 +3,7 @@
 Usage: python3 tools/schgen/khn_ota3.py [name=value ...]
   Knobs (defaults are the committed schematic):
   pf       PMOS finger of the A-side mirrors, w/l in um
-  pu, nu   matched unit of the P and N arrays, w/l in um
+  pu, nu   finger of the B-side P diode and O_FB copy, and of the N(A) diode and copy, w/l in um
   wire     estimated wire load of each mirror gate net, fF; 0 leaves every load out (the drawn core)
 """
 import sys
@@ -24,15 +24,14 @@ MN = tuple(x + 'u' for x in K['nu'].split('/'))
 UNIT = ('1u', '5u')
 
 notes = ['khn_ota3: OTA of the LP integrator. Diode-loaded NMOS pair, cascoded mirror outputs.',
-         'O_FB - and O_HP - = P(B) + N(A): the matched pair b21, b23. Their diodes DB (PMOS) and NA (NMOS) carry',
-         '5.5 uA: 2 uA of the pair plus 3.5 uA of added DC that one device MX carries from DB into NA, so the outputs keep zero DC.',
-         'P array, one row, each unit its own instance: DUM D F H H F D D F H H F D DUM (D diode, F O_FB, H O_HP), units %s/%s.' % MP,
-         'N array, same order, units %s/%s.' % MN,
+         'O_FB - = P(B) + N(A), gain b21 = 1. Its diodes DB (PMOS) and NA (NMOS) carry',
+         '5.5 uA: 2 uA of the pair plus 3.5 uA of added DC that one device MX carries from DB into NA, so O_FB keeps zero DC.',
+         'B side: the DB diode and the O_FB copy are multi-finger devices of 4 fingers %s/%s (PMOS) and %s/%s (NMOS).' % (MP + MN),
          'A side: multi-finger devices of %s/%s fingers, 10 fingers at 2 uA. O_LP + = P(A) x2: 4 uA DC sourced for its load.' % PF,
          'Pair: four unit devices 1u/5u at 1 uA in the order A B B A. PD high: gates to rails, O_FB to VSS.']
 sch = Schematic('khn_ota3', title='khn_ota3', notes=notes, dx=700, dy=200, rows=20)
 for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 'INN'), ('opin', 'O_FB'),
-                  ('opin', 'O_LP'), ('opin', 'O_HP'), ('ipin', 'IB'), ('ipin', 'PD'), ('ipin', 'PDB')]:
+                  ('opin', 'O_LP'), ('ipin', 'IB'), ('ipin', 'PD'), ('ipin', 'PDB')]:
     sch.port(kind, net)
 
 n, p, f = sch.n, sch.p, sch.fingers
@@ -51,33 +50,29 @@ f('p', 'MPLP', 'SLP', 'DA', 'VDD', PF, 20, 'O_LP +: P(A) x2 = 2i signal, 4 uA DC
 f('p', 'MPLPC', 'O_LP', 'VCPA', 'SLP', ('1u', '1u'), 8, '')
 
 # B side: matched PMOS array, diode DB at 5.5 uA
-sch.section('B side and matched arrays')
-p('MX', 'NA', 'VGX', 'DB', '12u', '4u', 1, 'added DC: 3.5 uA out of DB into NA; one device, so the DC and its noise enter both diodes alike and cancel at O_FB, O_HP; strong inversion, so its gm takes a third of the DB signal at most, and its Vsg leaves the replica stack room at 3.0 V')
+sch.section('B side')
+p('MX', 'NA', 'VGX', 'DB', '12u', '4u', 1, 'added DC: 3.5 uA out of DB into NA; one device, so the DC and its noise enter both diodes alike and cancel at O_FB; strong inversion, so its gm takes a third of the DB signal at most, and its Vsg leaves the replica stack room at 3.0 V')
 n('MXS', 'VGX', 'IB', 'VSS', '1u', '10u', 1, 'replica sink 0.5 uA from IB')
-p('MXR1', 'SXR', 'SXR', 'VDD', '1u', '5u', 1, 'replica of a DB unit at its density (0.5 uA in 1u against 1.4 uA in 3u): SXR sits where the MX source sits')
+p('MXR1', 'SXR', 'SXR', 'VDD', '1u', '5u', 1, 'replica of a DB finger at its density (0.5 uA in 1u against 1.4 uA in 3u): SXR sits where the MX source sits')
 p('MXR2', 'VGX', 'VGX', 'SXR', '1.5u', '4u', 1, 'replica of MX at 1/8: MX carries about 3.5 uA')
+f('p', 'MPB', 'SB', 'DB', 'VDD', MP, 4, 'B-side diode, 4 fingers at 1.4 uA')
 f('p', 'MPBC', 'DB', 'VCPB', 'SB', ('2u', '1u'), 4, 'cascode of the DB diode, 5.5 uA, on its own bias VCPB')
+f('p', 'MPFB', 'SPFB', 'DB', 'VDD', MP, 4, 'O_FB P copy: P(B) x1')
 f('p', 'MPFBC', 'O_FB', 'VCPB', 'SPFB', ('2u', '1u'), 4, 'O_FB P cascode')
-f('p', 'MPHPC', 'O_HP', 'VCPB', 'SPHP', ('2u', '1u'), 4, 'O_HP P cascode')
-order = 'DFHHFDDFHHFD'
-sch.unit_array('p', 'MP', order, {'D': 'SB', 'F': 'SPFB', 'H': 'SPHP'}, 'DB', MP,
-               {'D': 'DB diode unit', 'F': 'O_FB P unit', 'H': 'O_HP P unit'}, ', %s/%s at 1.4 uA' % MP, 'VDD')
+f('n', 'MNA', 'TA', 'NA', 'VSS', MN, 4, 'N(A) diode, 4 fingers at 1.4 uA: long for a low gm/ID')
 f('n', 'MNAC', 'NA', 'VCN', 'TA', ('2u', '1u'), 2, 'cascode of the NA diode, 5.5 uA')
+f('n', 'MNFB', 'TNFB', 'NA', 'VSS', MN, 4, 'O_FB N copy: N(A) x1')
 f('n', 'MNFBC', 'O_FB', 'VCN', 'TNFB', ('2u', '1u'), 2, 'O_FB N cascode')
-f('n', 'MNHPC', 'O_HP', 'VCN', 'TNHP', ('2u', '1u'), 2, 'O_HP N cascode')
-sch.unit_array('n', 'MN', order, {'D': 'TA', 'F': 'TNFB', 'H': 'TNHP'}, 'NA', MN,
-               {'D': 'NA diode unit', 'F': 'O_FB N unit', 'H': 'O_HP N unit'},
-               ', %s/%s at 1.4 uA: wide against the width draw, long for a low gm/ID' % MN, 'VSS')
 
 # cascode biases
 sch.section('Cascode biases')
 p('MVN1', 'VCN', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCN source: a copy of the VCPA diode, 0.5 uA')
 n('MVN2', 'VCN', 'VCN', 'VCX', '4u', '1u', 1, 'VCN stack top: about a cascode Vgs')
-n('MVN3', 'VCX', 'VCX', 'VSS', *MN, 1, 'VCN stack bottom: a matched unit, VCN tracks its Vgs')
+n('MVN3', 'VCX', 'VCX', 'VSS', *MN, 1, 'VCN stack bottom: an N(A) finger, so VCN tracks its Vgs')
 n('MVPA', 'VCPA', 'IB', 'VSS', '0.5u', '5u', 1, 'VCPA sink: 0.5 uA from IB')
 p('MVPA1', 'VCPA', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCPA diode: about VDD - 1.3 V, 0.4 V across the A-side mirrors')
 n('MVPB', 'VCPB', 'IB', 'VSS', '0.5u', '5u', 1, 'VCPB sink: 0.5 uA from IB')
-p('MVPB1', 'VCPB', 'VCPB', 'VDD', '0.5u', '16u', 1, 'VCPB diode: about VDD - 1.6 V, for the P array units')
+p('MVPB1', 'VCPB', 'VCPB', 'VDD', '0.5u', '16u', 1, 'VCPB diode: about VDD - 1.6 V, for the B-side P mirror')
 
 # power-down switches
 sch.section('Power-down')

@@ -2,7 +2,7 @@
 
 Usage: python3 tools/schgen/khn_ota5.py [name=value ...]
   Knobs (defaults are the committed schematic):
-  kp, kn   O_FB / O_HP fingers on the P(B) and N(A) side, 10 = gain 1
+  kp, kn   O_FB fingers on the P(B) and N(A) side, 10 = gain 1
   pf       PMOS mirror finger, w/l in um
   nfa, nfb NMOS mirror finger of the N(A) and N(B) diodes and their copies, w/l in um
   wire     estimated wire load of each mirror gate net, fF; 0 leaves every load out (the drawn core)
@@ -33,13 +33,13 @@ notes = ['khn_ota5: OTA of the BP integrator. Diode-loaded NMOS pair, every outp
          'Mirrors: each device is a multi-finger device of identical fingers: %s/%s PMOS, %s/%s for N(A), %s/%s for N(B);'
          % (PF + NFA + NFB),
          'a diode is 10 fingers at half the tail current, so a copy of k fingers has gain k/10.',
-         'O_INT + = P(A)10 + N(B)10. O_FB - = O_HP - = P(B)%d + N(A)%d: b11 = b14 = %.2f.' % (KP, KN, (KP + KN) / 20),
+         'O_INT + = P(A)10 + N(B)10. O_FB - = P(B)%d + N(A)%d: b11 = %.2f.' % (KP, KN, (KP + KN) / 20),
          'O_BP + = P(A)16 - N(B)4: signal 0.8i + 0.2i = i, DC 1.2 x a diode\'s current (%.1f uA) sourced for its load.' % (0.6 * ITAIL),
          'Pair: four unit devices in the order A B B A at the bias core\'s current density.',
          'PD high: all gates to their rail, O_INT to VSS.']
 sch = Schematic('khn_ota5', title='khn_ota5', notes=notes, dx=700, dy=200, rows=20)
 for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 'INN'), ('opin', 'O_INT'),
-                  ('opin', 'O_FB'), ('opin', 'O_BP'), ('opin', 'O_HP'), ('ipin', 'IB'), ('ipin', 'PD'),
+                  ('opin', 'O_FB'), ('opin', 'O_BP'), ('ipin', 'IB'), ('ipin', 'PD'),
                   ('ipin', 'PDB')]:
     sch.port(kind, net)
 
@@ -71,18 +71,16 @@ pout('FDA', 'DA', 'NA', 10, 'feed of NMOS diode NA, 1 x I(A)')
 pout('FDB', 'DB', 'NB', 10, 'feed of NMOS diode NB, 1 x I(B)')
 pout('INT', 'DA', 'O_INT', 10, 'O_INT +: P(A) x1; its cascode is long for Rout at X2, at the W/L of the others', ('3u', '3u'), 4)
 pout('FB', 'DB', 'O_FB', KP, 'O_FB -: P(B) x kp/10; kp and kn set b11 in steps of 0.05')
-pout('HP', 'DB', 'O_HP', KP, 'O_HP -: as O_FB')
 pout('BP', 'DA', 'O_BP', 16, 'O_BP +: P(A) x1.6')
 
 # NMOS diodes and their copies
 sch.section('NMOS mirrors')
-f('n', 'MNA', 'TNA', 'NA', 'VSS', NFA, 10, 'NMOS diode A, 10 fingers at %.2f uA; N(A) feeds only O_FB and O_HP, outside the integrator loop, so its fingers are long for matching (b11)' % (ITAIL / 2))
+f('n', 'MNA', 'TNA', 'NA', 'VSS', NFA, 10, 'NMOS diode A, 10 fingers at %.2f uA; N(A) feeds only O_FB, outside the integrator loop, so its fingers are long for matching (b11)' % (ITAIL / 2))
 f('n', 'MNAC', 'NA', 'VCN', 'TNA', ('1u', '1u'), 2, 'diode cascode')
 f('n', 'MNB', 'TNB', 'NB', 'VSS', NFB, 10, 'NMOS diode B: N(B) carries O_INT inside the loop, so its fingers are short for a high pole')
 f('n', 'MNBC', 'NB', 'VCN', 'TNB', ('1u', '1u'), 2, '')
 nout('INT', 'NB', 'O_INT', 10, 'O_INT +: N(B) x1', ('3u', '3u'), 2)
 nout('FB', 'NA', 'O_FB', KN, 'O_FB -: N(A) x kn/10')
-nout('HP', 'NA', 'O_HP', KN, 'O_HP -: as O_FB')
 f('n', 'MNBP', 'O_BP', 'NB', 'VSS', NFB, 4, 'O_BP +: N(B) x0.4, no cascode: the BP load diode holds O_BP near 0.8 V, below a cascode\'s headroom, and its 50 kohm makes Rout moot')
 
 # cascode gate bias
