@@ -192,12 +192,15 @@ def test_trim_missing_source_fails():
     assert failed(out, rc)
 
 
-# ---- wake: the worse of two wakes, in both orders ----
+# ---- wake: the worse of two wakes, in both orders, against the enabled operating point ----
+
+WAKE = dict(ta=5, tb=8, tc=2, tail=0, tau=200, vtail=0, vtau=1, stop=1000)
+
 
 @pytest.mark.parametrize("ta,tb,tc", [(5, 8, 2), (8, 5, 2), (3, 0.5, 2), (3, 4, 9.5)])
 def test_wake_worst_of_two(ta, tb, tc):
     # ta: I(VDD) in the first wake; tb: BP in the second; tc: the splitter's branch in both
-    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=ta, tb=tb, tc=tc))
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(WAKE, ta=ta, tb=tb, tc=tc))
     assert not failed(out, rc), out[-2000:]
     assert fig["wake1_us"] == pytest.approx(max(ta, tc, 1), abs=0.05)
     assert fig["wake2_us"] == pytest.approx(max(tb, tc, 1), abs=0.05)
@@ -205,13 +208,57 @@ def test_wake_worst_of_two(ta, tb, tc):
     assert fig["wake_dead"] == 0
 
 
+def test_wake_slow_tail_fails():
+    # A 3 % tail of I(VDD) with a 200 us time constant is 2.2 % off at the next edge, 60 us on,
+    # but only 0.4 % off its mean over the last 10 us: against the operating point it never
+    # settles, so each wake lasts to its next edge.
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(WAKE, ta=1, tb=1, tc=1, tail=0.03))
+    assert not failed(out, rc), out[-2000:]
+    assert fig["wake1_us"] == pytest.approx(60, abs=0.05)
+    assert fig["wake2_us"] == pytest.approx(60, abs=0.05)
+    assert fig["wake_us"] > 20
+    assert fig["wake_dead"] == 0
+
+
+@pytest.mark.parametrize("quantity", ["current", "voltage"])
+def test_wake_exponential_settling(quantity):
+    # An exponential tail crosses 1 % of its final value at tau*ln(tail/1 %): I(VDD) with 3 %
+    # and 2 us settles 2.197 us after the edge, VREF with 5 % and 3 us at 4.828 us.
+    if quantity == "current":
+        params, expect = dict(WAKE, ta=1, tb=1, tc=1, tail=0.03, tau=2), 2 * math.log(3)
+    else:
+        params, expect = dict(WAKE, ta=1, tb=1, tc=1, vtail=0.05, vtau=3), 3 * math.log(5)
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", params)
+    assert not failed(out, rc), out[-2000:]
+    assert fig["wake1_us"] == pytest.approx(expect, abs=0.02)
+    assert fig["wake2_us"] == pytest.approx(expect, abs=0.02)
+    assert fig["wake_us"] == pytest.approx(expect, abs=0.02)
+
+
 def test_wake_dead_branch_fails():
-    # The splitter's branch never turns on: its current never leaves +-1% of a final value near zero,
-    # so only the check against the enabled operating point catches it.
-    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(ta=5, tb=8, tc=1000))
+    # The splitter's branch never turns on: its end value lies far from the enabled operating
+    # point, which wake_dead counts.
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(WAKE, tc=1000))
     assert not failed(out, rc), out[-2000:]
     assert fig["wake_dead"] == 1
     assert fig["wake_us"] == 999
+
+
+def test_wake_short_run_fails():
+    # The run stops at 100 us, in the EN-low gap: no wake figure may be printed.
+    fig, out, rc = run_bench("wake.sp", "wake_steps.sp", dict(WAKE, stop=100))
+    assert failed(out, rc)
+    assert not {"wake_us", "wake1_us", "wake2_us"} & set(fig)
+    assert "the run stopped" in out
+
+
+@pytest.mark.parametrize("old,new", [("vibp nbp 0 0", "rbpx nbp 0 1"),
+                                     ("vref 0", "vref_moved 0")])
+def test_wake_missing_quantity_fails(old, new):
+    # The BP reading source, or the VREF node, is gone: no wake figure may be printed.
+    fig, out, rc = run_edited("wake.sp", "wake_steps.sp", old, new, WAKE)
+    assert failed(out, rc)
+    assert not {"wake_us", "wake1_us", "wake2_us"} & set(fig)
 
 
 # ---- supply: window averages, sign of the supply current ----
@@ -224,14 +271,36 @@ def test_supply_windows(ion, ioff):
     assert fig["idd_off_na"] == pytest.approx(ioff * 1e9, rel=1e-3)
 
 
-# ---- thd: harmonic sum against a known third harmonic ----
+# ---- thd: harmonic sum against a known third harmonic, at the measured f0 ----
 
-@pytest.mark.parametrize("a1,a3", [(1e-6, 1e-8), (0.5e-6, 5e-8)])
-def test_thd_known_harmonic(a1, a3):
-    fig, out, rc = run_bench("thd.sp", "thd_tone.sp", dict(a1=a1, a3=a3))
+@pytest.mark.parametrize("f0,a1,a3", [(380e3, 1e-6, 1e-8), (620e3, 0.5e-6, 5e-8)])
+def test_thd_known_harmonic_at_f0(f0, a1, a3):
+    # The stand-in gives a1 and a3 only when driven at its own f0: driven at 494 kHz, h1 would
+    # read 0.69*a1 (380 kHz) or 0.74*a1 (620 kHz).
+    fig, out, rc = run_bench("thd.sp", "thd_tone.sp", dict(f0=f0, a1=a1, a3=a3, stop=1000))
     assert not failed(out, rc), out[-2000:]
+    assert fig["thd_f0_khz"] == pytest.approx(f0 / 1e3, rel=2e-3)
     assert fig["bp_h1_ua"] == pytest.approx(a1 * 1e6, rel=1e-3)
     assert fig["bp_thd_db"] == pytest.approx(20 * math.log10(a3 / a1), abs=0.1)
+
+
+THD_NAMES = {"thd_f0_khz", "bp_h1_ua", "bp_thd_db"}
+
+
+def test_thd_missing_output_fails():
+    # The BP reading source is gone: no figure may be printed.
+    fig, out, rc = run_edited("thd.sp", "thd_tone.sp", "vibp nbp 0 0", "rbpx nbp 0 1",
+                              dict(f0=380e3, a1=1e-6, a3=1e-8, stop=1000))
+    assert failed(out, rc)
+    assert not THD_NAMES & set(fig)
+
+
+def test_thd_short_run_fails():
+    # The run stops at 40 us, inside the Fourier window: no figure may be printed.
+    fig, out, rc = run_bench("thd.sp", "thd_tone.sp", dict(f0=380e3, a1=1e-6, a3=1e-8, stop=40))
+    assert failed(out, rc)
+    assert not THD_NAMES & set(fig)
+    assert "the run stopped" in out
 
 
 # ---- ping: burst gain and ring-down ----
@@ -253,14 +322,66 @@ def test_ping_gain_and_ring(amp, tau):
     assert fig["ring_db"] == pytest.approx(expected_ring_db(tau), abs=0.3)
 
 
-# ---- noise: a resistor's thermal noise current over 100 kHz to 2 MHz ----
+# ---- noise: a resistor's thermal noise current over 100 kHz to 2 MHz, the path's gain ----
 
-@pytest.mark.parametrize("r", [1e6, 250e3])
-def test_noise_resistor(r):
-    fig, out, rc = run_bench("noise.sp", "noise_resistor.sp", dict(r=r))
+@pytest.mark.parametrize("r,g,fp", [(1e6, 1.0, 500e3), (250e3, 0.25, 2e6)])
+def test_noise_resistor(r, g, fp):
+    fig, out, rc = run_bench("noise.sp", "noise_resistor.sp", dict(r=r, g=g, fp=fp))
     assert not failed(out, rc), out[-2000:]
     expected = math.sqrt(4 * KT / r * (2e6 - 100e3)) * 1e9
     assert fig["bp_noise_na"] == pytest.approx(expected, rel=0.02)
+    gain = g / abs(1 + 1j * 500e3 / fp)
+    assert fig["bp_gain_f0_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+def test_noise_missing_output_fails():
+    # The BP reading source is gone: the run must fail and print neither figure.
+    fig, out, rc = run_edited("noise.sp", "noise_resistor.sp", "vibp nbp 0 0", "rbpx nbp 0 1",
+                              dict(r=1e6, g=1.0, fp=500e3))
+    assert failed(out, rc)
+    assert not {"bp_noise_na", "bp_gain_f0_db"} & set(fig)
+
+
+# ---- psrr: the worst BP and HP current per volt of supply ripple, and where ----
+
+PSR_ZERO = {f"{name}_{out}": value for out in ("bp", "hp")
+            for name, value in (("c", 0), ("g", 0), ("fp", 1e3), ("k", 0), ("fc", 1e6))}
+
+
+def ripple_path(params, out, f):
+    """|I(out)| per volt of ripple: a capacitor, a conductance through a pole, a band-pass."""
+    p = {name: params[f"{name}_{out}"] for name in ("c", "g", "fp", "k", "fc")}
+    band = 1 / (1 + 1j * (f / p["fc"] - p["fc"] / f))
+    return np.abs(2j * np.pi * f * p["c"] + p["g"] / (1 + 1j * f / p["fp"]) + p["k"] * band)
+
+
+@pytest.mark.parametrize("paths", [
+    # BP worst at 2 MHz (10 fF), HP worst at 1 kHz (0.15 uS through a 10 kHz pole), and swapped
+    dict(c_bp=10e-15, g_hp=0.15e-6, fp_hp=10e3),
+    dict(c_hp=10e-15, g_bp=0.15e-6, fp_bp=10e3),
+    # worsts inside the band: band-passes at 300 and 40 kHz over smaller edges
+    dict(k_bp=0.08e-6, fc_bp=300e3, c_bp=2e-15, k_hp=0.3e-6, fc_hp=40e3, g_hp=0.05e-6, fp_hp=2e3),
+])
+def test_psrr_worst_ripple(paths):
+    params = dict(PSR_ZERO, **paths)
+    fig, out, rc = run_bench("psrr.sp", "psr_paths.sp", params)
+    assert not failed(out, rc), out[-2000:]
+    # ngspice 45 spreads the sweep's 331 points evenly on log f from end to end
+    f = np.geomspace(1e3, 2e6, 331)
+    for name in ("bp", "hp"):
+        y = ripple_path(params, name, f)
+        assert fig[f"psr_{name}_ua_v"] == pytest.approx(y.max() * 1e6, rel=1e-3), name
+        assert fig[f"psr_{name}_khz"] == pytest.approx(f[y.argmax()] / 1e3, rel=1e-3), name
+
+
+@pytest.mark.parametrize("old,new,lost", [("vibp nbp 0 0", "rbpx nbp 0 1", "psr_bp_ua_v"),
+                                          ("vihp nhp 0 0", "rhpx nhp 0 1", "psr_hp_ua_v")])
+def test_psrr_missing_output_fails(old, new, lost):
+    # One reading source is gone: the run must fail and print no figure for it.
+    params = dict(PSR_ZERO, c_bp=10e-15, c_hp=10e-15)
+    fig, out, rc = run_edited("psrr.sp", "psr_paths.sp", old, new, params)
+    assert failed(out, rc)
+    assert lost not in fig
 
 
 # ---- startup: the least of four currents over three cases, wherever it lies ----
