@@ -23,6 +23,42 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   tests/cases/wake_steps.sp never switched on, wake_us read 4.01. Cause: a current that stays near
   zero never leaves ±1 % of its final value. Fix: each final value must also lie within ±10 % of
   the same current at the enabled operating point, else wake_us = 999; the dead branch is a test.
+- **A slow tail passed the wake bench.** Symptom: with a 3 % tail of I(VDD) with a 200 µs time
+  constant in tests/cases/wake_steps.sp, the wake bench of commit b52c16b read wake_us = 1.0, and
+  with the BP reading source removed it still printed wake_us = 1.0. Cause: each final value was
+  the mean over the last 10 µs before the next edge, which the tail had already reached to within
+  0.4 %; a quantity that could not be read left the previous one's result in place. Fix: each
+  final value is the quantity's value at the enabled operating point, judged at ±1 % (VREF, a
+  voltage, likewise); a missing quantity or a run that stops before 170 µs prints no wake figure
+  and exits with an error. The tail, an exponential of known settling time, both orders of the
+  two wakes, a dead branch, a short run and a missing quantity are tests. On the circuit the
+  figures did not move (9.74, 11.47 and 8.44 µs at tt, slow and fast; `signoff sim
+  signoff/khn_biquad.toml wake --corner tt,slow,fast --samples 0` on commit ca35c0f): it has no
+  slow tail.
+- **THD measured off f0.** Symptom: the thd bench drove 494 kHz at every corner. At slow, where f0
+  is 445.71 kHz, the BP fundamental read 0.884 µA and THD −39.90 dB; at slow's own f0 they read
+  0.966 µA and −38.62 dB (ngspice on the slow run's deck of commit ca35c0f with the tone set to 494 kHz, and `signoff
+  sim signoff/khn_biquad.toml thd --corner tt,slow,fast --samples 0` on commit ca35c0f). Cause: a
+  fixed tone frequency. Fix: an .ac run finds the BP peak first, and the tone and the Fourier sums
+  use that f0, with the time step a 400th of its period; the bench prints thd_f0_khz, and the
+  test's stand-in gives its known harmonics only at its own f0 (380 and 620 kHz).
+- **A run-length check passed on a vector of another plot.** Symptom: while the thd bench was
+  written, its check that the transient reached its stop time passed a run of the stand-in.
+  Cause: the stop time was a vector of the .ac plot; ngspice's `if` on an expression that names a
+  vector missing from the current plot prints an error and takes the false branch. Fix: every
+  vector that a check reads is made in the plot that it checks, and each read vector starts as a
+  two-point placeholder, so that a missing one is seen by its length; the tests stop the run
+  inside the Fourier window.
+- **A figure promised and never printed.** Symptom: the noise bench's header named bp_gain_f0_db,
+  which no line printed. Fix: an .ac run prints the gain from Isig to the noise output at
+  500 kHz (0.30, −0.84 and −0.15 dB at tt, slow and fast; `signoff sim signoff/khn_biquad.toml
+  noise --corner tt,slow,fast --samples 0` on commit ca35c0f); its test reads a known gain
+  through one pole.
+- **The supply-rejection test expected the wrong sweep points.** Symptom: the psrr test put the
+  worst of a 300 kHz band-pass at 295.12 kHz where the bench read 295.65 kHz. Cause: ngspice 45
+  spreads a decade sweep's points evenly on log f from end to end (331 points from 1 kHz to
+  2 MHz, both ends included), not at the start times powers of 10^(1/100). Fix: the test uses the
+  same spread.
 
 - **The crossings record lost the model's agreement figures.** Symptom: doc/crossings.md's
   model table stopped at noise_vn2_na, without f0_err_pct and the other differences (a
@@ -219,6 +255,16 @@ samples unless they say 100.
   the signal swing at X1 and X2, about 0.4 V above the NMOS threshold at slow. Fix: none yet; the
   MOS halves are what holds f0 and BP(5k) inside the crossings. The typical-corner stretch row is
   met; the own every-corner stretch row is listed unmet in signoff/pending.
+- **Supply rejection 15 to 54 times the 0.2 µA/V target.** Symptom: the psrr bench reads
+  3.47, 2.94 and 4.17 µA/V on BP (at 502, 448 and 551 kHz) and 9.08, 7.66 and 10.89 µA/V on HP
+  (at 480, 427 and 538 kHz) at tt, slow and fast; at tt, 1 kHz gives 0.035 µA/V on BP and
+  0.057 µA/V on HP, 2 MHz 0.44 and 3.63 µA/V (`signoff sim` of the psrr bench at tt, slow and
+  fast on commit ca35c0f, with the bench added to a copy of the configuration; the figures at
+  single frequencies and VREF's ripple from the tt deck with reads added). Cause: VREF is
+  31/66 of VDD, 0.47 V per volt of ripple up to about 100 kHz (0.39 at 100 kHz, 0.06 at 1 MHz
+  behind its decoupling); the loop carries VREF's ripple onto X1, and C1's charging current
+  reaches BP and HP, largest near f0. Fix: none yet in this circuit; it needs VREF referenced
+  to VSS and the gates of the PMOS cascodes on X1 decoupled to VSS.
 
 ## khn_core layout
 
