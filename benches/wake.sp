@@ -27,6 +27,8 @@ set watched = ( $watched @n.xdut.xbias.xmoc4.nsg13_hv_pmos[ids] )
 * the splitter's input branch, read in its common gate
 set watched = ( $watched @n.xdut.xsplit.xmncg.nsg13_hv_nmos[ids] )
 set watched = ( $watched v(xdut.vref) )
+* C1's lower plate, held by khn_hpsum
+set watched = ( $watched v(xdut.c1b) )
 
 * Final values from the enabled operating point. One that converges only by the transient
 * fallback is the end of that transient, not a final value: read the log's notes.

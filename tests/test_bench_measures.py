@@ -194,7 +194,7 @@ def test_trim_missing_source_fails():
 
 # ---- wake: the worse of two wakes, in both orders, against the enabled operating point ----
 
-WAKE = dict(ta=5, tb=8, tc=2, tail=0, tau=200, vtail=0, vtau=1, stop=1000)
+WAKE = dict(ta=5, tb=8, tc=2, tail=0, tau=200, vtail=0, vtau=1, ctail=0, ctau=1, stop=1000)
 
 
 @pytest.mark.parametrize("ta,tb,tc", [(5, 8, 2), (8, 5, 2), (3, 0.5, 2), (3, 4, 9.5)])
@@ -220,14 +220,17 @@ def test_wake_slow_tail_fails():
     assert fig["wake_dead"] == 0
 
 
-@pytest.mark.parametrize("quantity", ["current", "voltage"])
+@pytest.mark.parametrize("quantity", ["current", "voltage", "c1b"])
 def test_wake_exponential_settling(quantity):
     # An exponential tail crosses 1 % of its final value at tau*ln(tail/1 %): I(VDD) with 3 %
-    # and 2 us settles 2.197 us after the edge, VREF with 5 % and 3 us at 4.828 us.
+    # and 2 us settles 2.197 us after the edge, VREF with 5 % and 3 us at 4.828 us, C1B with 5 %
+    # and 2 us at 3.219 us.
     if quantity == "current":
         params, expect = dict(WAKE, ta=1, tb=1, tc=1, tail=0.03, tau=2), 2 * math.log(3)
-    else:
+    elif quantity == "voltage":
         params, expect = dict(WAKE, ta=1, tb=1, tc=1, vtail=0.05, vtau=3), 3 * math.log(5)
+    else:
+        params, expect = dict(WAKE, ta=1, tb=1, tc=1, ctail=0.05, ctau=2), 2 * math.log(5)
     fig, out, rc = run_bench("wake.sp", "wake_steps.sp", params)
     assert not failed(out, rc), out[-2000:]
     assert fig["wake1_us"] == pytest.approx(expect, abs=0.02)
@@ -253,9 +256,9 @@ def test_wake_short_run_fails():
 
 
 @pytest.mark.parametrize("old,new", [("vibp nbp 0 0", "rbpx nbp 0 1"),
-                                     ("vref 0", "vref_moved 0")])
+                                     ("vref 0", "vref_moved 0"), ("c1b 0", "c1b_moved 0")])
 def test_wake_missing_quantity_fails(old, new):
-    # The BP reading source, or the VREF node, is gone: no wake figure may be printed.
+    # The BP reading source, the VREF node or the C1B node is gone: no wake figure may be printed.
     fig, out, rc = run_edited("wake.sp", "wake_steps.sp", old, new, WAKE)
     assert failed(out, rc)
     assert not {"wake_us", "wake1_us", "wake2_us"} & set(fig)

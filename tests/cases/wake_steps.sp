@@ -18,8 +18,8 @@ vihp nhp 0 0
 bhp 0 nhp i = v(opn) > 0.5 || (time > 21u && time < 80u) || time > 111u ? 4.4u : 1u
 * The inner currents that the bench reads as device currents: kit devices in the same hierarchy
 * (xdut.xbias.xmoc1..4, xdut.xsplit.xmncg), switched fully on 1 us after each EN edge, except the
-* splitter's branch, which turns on tc us after each edge; and VREF (xdut.vref), 1.5 V from 1 us
-* after each edge, less its tail. All are on at the operating point.
+* splitter's branch, which turns on tc us after each edge; and VREF (xdut.vref) and C1B
+* (xdut.c1b), 1.5 V from 1 us after each edge, less their tails (ctail and ctau for C1B). All are on at the operating point.
 .lib cornerMOShv.lib mos_tt
 vsup vs 0 3.3
 vgon gon 0 dc 3.3 pwl(0 0 21u 0 21.01u 3.3 80u 3.3 80.01u 0 111u 0 111.01u 3.3)
@@ -39,6 +39,8 @@ xmncg vs g 0 0 sg13_hv_nmos w=2u l=1u
 xbias vs goff mbias
 xsplit vs gtc msplit
 bvr vref 0 v = v(opn) > 0.5 ? 1.5 : ((time > 21u && time < 80u) ? 1.5 * (1 - vtail * exp(-(time - 20u) / (vtau * 1u))) : (time > 111u ? 1.5 * (1 - vtail * exp(-(time - 110u) / (vtau * 1u))) : 0))
+bc1b c1b 0 v = v(opn) > 0.5 ? 1.5 : ((time > 21u && time < 80u) ? 1.5 * (1 - ctail * exp(-(time - 20u) / (ctau * 1u))) : (time > 111u ? 1.5 * (1 - ctail * exp(-(time - 110u) / (ctau * 1u))) : 0))
+rc1b c1b 0 1meg
 rvr vref 0 1meg
 .ends
 xdut vs gon goff gtc opn mdut
