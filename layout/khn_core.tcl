@@ -29,7 +29,7 @@ set rows {
         {ota3 MPFB 3 5 4 SPFB DB VDD} {ota3 MPB 3 5 4 SB DB VDD}
         {ota3 MX 12 4 1 NA VGX DB} {ota3 MSPDB 1 1 1 DB PDB VDD}
         {ota3 MXR1 1 5 1 SXR SXR VDD} {ota3 MXR2 1.5 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD}
-        {ota3 MVPB1 0.5 16 1 VCPB VCPB VDD} {ota3 MSPVCPB 1 1 1 VCPB PDB VDD}}}
+        {ota3 MVPB1 0.5 12 1 VCPB VCPB VDD} {ota3 MSPVCPB 1 1 1 VCPB PDB VDD}}}
     {pmos {
         {ota3 MPA 0.5 2.5 10 SA DA VDD} {ota3 MPAC 1 1 4 DA VCPA SA} {ota3 MSPDA 1 1 1 DA PDB VDD}
         {ota3 MPFD 0.5 2.5 10 SFD DA VDD} {ota3 MPFDC 1 1 4 NA VCPA SFD}
@@ -39,7 +39,7 @@ set rows {
         {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 16 SFB DB VDD}
         {ota5 MPB 0.5 2.5 10 SB DB VDD} {ota5 MPBC 1 1 4 DB VCP SB} {ota5 MSPDB 1 1 1 DB PDB VDD}
         {ota5 MPFDB 0.5 2.5 10 SFDB DB VDD} {ota5 MPFDBC 1 1 4 NB VCP SFDB}
-        {ota5 MVN2 0.5 2.5 1 VCN DB VDD} {ota5 MVP1 0.5 8 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
+        {ota5 MVN2 0.5 2.5 1 VCN DB VDD} {ota5 MVP1 0.5 7 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
     {pmos {
         {ota5 MPINTC 3 3 4 O_INT VCP SINT} {ota5 MPINT 0.5 2.5 10 SINT DA VDD}
         {ota5 MPA 0.5 2.5 10 SA DA VDD} {ota5 MPAC 1 1 4 DA VCP SA} {ota5 MSPDA 1 1 1 DA PDB VDD}
@@ -49,22 +49,22 @@ set rows {
         {ota3 MNFBC 2 1 2 O_FB VCN TNFB} {ota3 MNAC 2 1 2 NA VCN TA}
         {ota3 MNFB 2 16 4 TNFB NA VSS} {ota3 MNA 2 16 4 TA NA VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
-        {ota5 MNFBC 1 1 2 O_FB VCN TFB} {ota5 MNFB 0.5 8 17 TFB NA VSS}
-        {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 2 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
+        {ota5 MNFBC 1 1 5 O_FB VCN TFB} {ota5 MNFB 0.5 8 17 TFB NA VSS}
+        {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 3 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
-        {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 3 3 2 O_INT VCN TINT} {ota5 MNINT 0.5 3 10 TINT NB VSS}
-        {ota5 MNB 0.5 3 10 TNB NB VSS} {ota5 MNBC 1 1 2 NB VCN TNB} {ota5 MSWNB 1 1 1 NB PD VSS}
+        {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 3 3 1 O_INT VCN TINT} {ota5 MNINT 0.5 3 10 TINT NB VSS}
+        {ota5 MNB 0.5 3 10 TNB NB VSS} {ota5 MNBC 1 1 1 NB VCN TNB} {ota5 MSWNB 1 1 1 NB PD VSS}
         {ota5 MNBP 0.5 3 4 O_BP NB VSS}}}
     {nmos {
-        {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M1A 1 5 1 DA INP TAIL} {ota3 M2A 1 5 1 DB INN TAIL}
-        {ota5 MT 1.76 5 1 TAIL IB VSS} {ota5 M1A 0.88 5 1 DA INP TAIL} {ota5 M2A 0.88 5 1 DB INN TAIL}
+        {ota3 MT 2 5 4 TAIL IB VSS} {ota3 M1A 1 5 1 DA INP TAIL} {ota3 M2A 1 5 1 DB INN TAIL}
+        {ota5 MT 1.76 5 4 TAIL IB VSS} {ota5 M1A 0.88 5 1 DA INP TAIL} {ota5 M2A 0.88 5 1 DB INN TAIL}
         {ota3 MSWOFB 1 1 1 O_FB PD VSS}
-        {ota5 MB 2 5 1 IB IB VSS} {ota5 MSWIB 1 1 1 IB PD VSS} {ota5 MVP 0.5 5 1 VCP IB VSS}
-        {ota3 MB 2 5 1 IB IB VSS} {ota3 MSWIB 1 1 1 IB PD VSS} {ota3 MVPA 0.5 5 1 VCPA IB VSS}}}
+        {ota5 MB 2 5 4 IB IB VSS} {ota5 MSWIB 1 1 1 IB PD VSS} {ota5 MVP 2 5 1 VCP IB VSS}
+        {ota3 MB 2 5 4 IB IB VSS} {ota3 MSWIB 1 1 1 IB PD VSS} {ota3 MVPA 2 5 1 VCPA IB VSS}}}
     {nmos {
-        {ota3 MT 2 5 1 TAIL IB VSS} {ota3 M2B 1 5 1 DB INN TAIL} {ota3 M1B 1 5 1 DA INP TAIL}
-        {ota5 MT 1.76 5 1 TAIL IB VSS} {ota5 M2B 0.88 5 1 DB INN TAIL} {ota5 M1B 0.88 5 1 DA INP TAIL}
-        {ota3 MVPB 0.5 5 1 VCPB IB VSS} {ota3 MXS 1 10 1 VGX IB VSS}
+        {ota3 MT 2 5 4 TAIL IB VSS} {ota3 M2B 1 5 1 DB INN TAIL} {ota3 M1B 1 5 1 DA INP TAIL}
+        {ota5 MT 1.76 5 4 TAIL IB VSS} {ota5 M2B 0.88 5 1 DB INN TAIL} {ota5 M1B 0.88 5 1 DA INP TAIL}
+        {ota3 MVPB 2 5 1 VCPB IB VSS} {ota3 MXS 2 10 2 VGX IB VSS}
         {ota5 MVN 0.5 16 1 VCN VCN VSS} {ota5 MSWVCN 1 1 1 VCN PD VSS}
         {ota3 MVN2 4 1 1 VCN VCN VCX} {ota3 MVN3 2 16 1 VCX VCX VSS} {ota3 MSWVCN 1 1 1 VCN PD VSS}}}
     {nmos {
@@ -188,6 +188,7 @@ foreach row $rows {
     incr ri
 }
 set bottom_y $y
+puts "khn_core: row widths [lmap r $row_y {format %.0f [lindex $r 3]}]"
 set rows_right [tcl::mathfunc::max {*}[lmap r $row_y {lindex $r 3}]]
 
 # ---- Spines: ports, nets that leave one channel, supplies ----

@@ -40,7 +40,7 @@ bown VDD VSS i = v(on) > 0.5 ? icell : ioff
 bstop nstop VSS v = (abs(v(code) - stop_code) < 0.5 && time > 5u) ? (v(nstop) > 0.5 ? 0 : 1) : 0
 .ends khn_bias
 * The loads: each IB line into 100 kohm; the other ports held by 1 Mohm.
-.subckt khn_loads VDD VSS VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB IN LBA LBB
+.subckt khn_loads VDD VSS VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB IN LBA LBB SLBA SLBB
 rline_s IB_SPLIT VSS 100k
 rline_5 IB5 VSS 100k
 rline_3 IB3 VSS 100k

@@ -4,6 +4,8 @@ Usage: python3 tools/schgen/khn_ota3.py [name=value ...]
   Knobs (defaults are the committed schematic):
   pf       PMOS finger of the A-side mirrors, w/l in um
   pu, nu   finger of the B-side P diode and O_FB copy, and of the N(A) diode and copy, w/l in um
+  lvpb     length of the VCPB diode MVPB1, um
+  kb       width of the IB diode, its tail and its sinks, over 2u/5u at 2 uA
   wire     estimated wire load of each mirror gate net, fF; 0 leaves every load out (the drawn core)
 """
 import sys
@@ -13,7 +15,7 @@ from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota3.sch'
 
-K = dict(pf='0.5/2.5', pu='3/5', nu='2/16', wire='0')
+K = dict(pf='0.5/2.5', pu='3/5', nu='2/16', wire='0', kb='4', lvpb='12')
 for a in sys.argv[1:]:
     k, v = a.split('=')
     assert k in K, 'unknown knob ' + k
@@ -22,6 +24,7 @@ PF = tuple(x + 'u' for x in K['pf'].split('/'))
 MP = tuple(x + 'u' for x in K['pu'].split('/'))
 MN = tuple(x + 'u' for x in K['nu'].split('/'))
 UNIT = ('1u', '5u')
+KB = float(K['kb'])
 
 notes = ['khn_ota3: OTA of the LP integrator. Diode-loaded NMOS pair, cascoded mirror outputs.',
          'O_FB - = P(B) + N(A), gain b21 = 1. Its diodes DB (PMOS) and NA (NMOS) carry',
@@ -37,8 +40,8 @@ for kind, net in [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'INP'), ('ipin', 
 n, p, f = sch.n, sch.p, sch.fingers
 
 # input pair and tail
-sch.pair_and_tail(UNIT, '4u', 'tail 4 uA = 2 x IB, two fingers of the IB diode',
-                  '1u/5u at 1 uA as the bias core\'s unit, so gm tracks 1/R')
+sch.pair_and_tail(UNIT, '%gu' % (4 * KB), 'tail 4 uA = 2 x IB, two fingers of the IB diode',
+                  '1u/5u at 1 uA as the bias core\'s unit, so gm tracks 1/R', ib_w='%gu' % (2 * KB))
 
 # A side: fast multi-finger mirrors
 sch.section('A side')
@@ -52,7 +55,7 @@ f('p', 'MPLPC', 'O_LP', 'VCPA', 'SLP', ('1u', '1u'), 8, '')
 # B side: matched PMOS array, diode DB at 5.5 uA
 sch.section('B side')
 p('MX', 'NA', 'VGX', 'DB', '12u', '4u', 1, 'added DC: 3.5 uA out of DB into NA; one device, so the DC and its noise enter both diodes alike and cancel at O_FB; strong inversion, so its gm takes a third of the DB signal at most, and its Vsg leaves the replica stack room at 3.0 V')
-n('MXS', 'VGX', 'IB', 'VSS', '1u', '10u', 1, 'replica sink 0.5 uA from IB')
+n('MXS', 'VGX', 'IB', 'VSS', '%gu' % KB, '10u', 1, 'replica sink 0.5 uA from IB')
 p('MXR1', 'SXR', 'SXR', 'VDD', '1u', '5u', 1, 'replica of a DB finger at its density (0.5 uA in 1u against 1.4 uA in 3u): SXR sits where the MX source sits')
 p('MXR2', 'VGX', 'VGX', 'SXR', '1.5u', '4u', 1, 'replica of MX at 1/8: MX carries about 3.5 uA')
 f('p', 'MPB', 'SB', 'DB', 'VDD', MP, 4, 'B-side diode, 4 fingers at 1.4 uA')
@@ -69,10 +72,10 @@ sch.section('Cascode biases')
 p('MVN1', 'VCN', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCN source: a copy of the VCPA diode, 0.5 uA')
 n('MVN2', 'VCN', 'VCN', 'VCX', '4u', '1u', 1, 'VCN stack top: about a cascode Vgs')
 n('MVN3', 'VCX', 'VCX', 'VSS', *MN, 1, 'VCN stack bottom: an N(A) finger, so VCN tracks its Vgs')
-n('MVPA', 'VCPA', 'IB', 'VSS', '0.5u', '5u', 1, 'VCPA sink: 0.5 uA from IB')
+n('MVPA', 'VCPA', 'IB', 'VSS', '%gu' % (0.5 * KB), '5u', 1, 'VCPA sink: 0.5 uA from IB')
 p('MVPA1', 'VCPA', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCPA diode: about VDD - 1.3 V, 0.4 V across the A-side mirrors')
-n('MVPB', 'VCPB', 'IB', 'VSS', '0.5u', '5u', 1, 'VCPB sink: 0.5 uA from IB')
-p('MVPB1', 'VCPB', 'VCPB', 'VDD', '0.5u', '16u', 1, 'VCPB diode: about VDD - 1.6 V, for the B-side P mirror')
+n('MVPB', 'VCPB', 'IB', 'VSS', '%gu' % (0.5 * KB), '5u', 1, 'VCPB sink: 0.5 uA from IB')
+p('MVPB1', 'VCPB', 'VCPB', 'VDD', '0.5u', K['lvpb'] + 'u', 1, 'VCPB diode: about VDD - 1.6 V, for the B-side P mirror')
 
 # power-down switches
 sch.section('Power-down')

@@ -7,6 +7,9 @@ Usage: python3 tools/schgen/khn_ota5.py [name=value ...]
   nfa, nfb NMOS mirror finger of the N(A) and N(B) diodes and their copies, w/l in um
   wire     estimated wire load of each mirror gate net, fF; 0 leaves every load out (the drawn core)
   gm       gm1 over gm2: the tail current and the pair's unit width, over those of khn_ota3
+  kb       width of the IB diode, its tail and its sinks, over 2u/5u at 2 uA
+  lvn      length of the VCN diode MVN, um          lvp  length of the VCP diode MVP1, um
+  cb       fingers of the N(B) cascodes MNBC and MNINTC;  ca  of the N(A) diode cascode MNAC
 """
 import sys
 from pathlib import Path
@@ -15,7 +18,7 @@ from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota5.sch'
 
-K = dict(kp='16', kn='17', pf='0.5/2.5', nfa='0.5/8', nfb='0.5/3', wire='0', gm='0.88')
+K = dict(kp='16', kn='17', pf='0.5/2.5', nfa='0.5/8', nfb='0.5/3', wire='0', gm='0.88', kb='4', lvn='16', lvp='7', cb='1', ca='3')
 for a in sys.argv[1:]:
     k, v = a.split('=')
     assert k in K, 'unknown knob ' + k
@@ -26,7 +29,8 @@ NFA = tuple(x + 'u' for x in K['nfa'].split('/'))
 NFB = tuple(x + 'u' for x in K['nfb'].split('/'))
 GM = float(K['gm'])
 UNIT = ('%gu' % GM, '5u')
-TAIL = '%gu' % (4 * GM)
+KB = float(K['kb'])
+TAIL = '%gu' % (4 * GM * KB)
 ITAIL = 4 * GM
 
 notes = ['khn_ota5: OTA of the BP integrator. Diode-loaded NMOS pair, every output a cascoded mirror pair.',
@@ -47,7 +51,7 @@ n, p, f = sch.n, sch.p, sch.fingers
 
 # input pair and tail
 sch.pair_and_tail(UNIT, TAIL, 'tail %.2f uA, %.2f x IB: gm1 = %.2f gm2 puts f0 on the centre of the crossings while gm2/C2 sets BP(5k)' % (ITAIL, ITAIL / 2, GM),
-                  '%s/%s at %.2f uA, the bias core\'s current density, so gm tracks 1/R' % (UNIT + (ITAIL / 4,)))
+                  '%s/%s at %.2f uA, the bias core\'s current density, so gm tracks 1/R' % (UNIT + (ITAIL / 4,)), ib_w='%gu' % (2 * KB))
 
 # PMOS diode loads, wide-swing cascoded
 sch.section('PMOS mirrors')
@@ -76,20 +80,20 @@ pout('BP', 'DA', 'O_BP', 16, 'O_BP +: P(A) x1.6')
 # NMOS diodes and their copies
 sch.section('NMOS mirrors')
 f('n', 'MNA', 'TNA', 'NA', 'VSS', NFA, 10, 'NMOS diode A, 10 fingers at %.2f uA; N(A) feeds only O_FB, outside the integrator loop, so its fingers are long for matching (b11)' % (ITAIL / 2))
-f('n', 'MNAC', 'NA', 'VCN', 'TNA', ('1u', '1u'), 2, 'diode cascode')
+f('n', 'MNAC', 'NA', 'VCN', 'TNA', ('1u', '1u'), int(K['ca']), 'diode cascode')
 f('n', 'MNB', 'TNB', 'NB', 'VSS', NFB, 10, 'NMOS diode B: N(B) carries O_INT inside the loop, so its fingers are short for a high pole')
-f('n', 'MNBC', 'NB', 'VCN', 'TNB', ('1u', '1u'), 2, '')
-nout('INT', 'NB', 'O_INT', 10, 'O_INT +: N(B) x1', ('3u', '3u'), 2)
-nout('FB', 'NA', 'O_FB', KN, 'O_FB -: N(A) x kn/10')
+f('n', 'MNBC', 'NB', 'VCN', 'TNB', ('1u', '1u'), int(K['cb']), '')
+nout('INT', 'NB', 'O_INT', 10, 'O_INT +: N(B) x1', ('3u', '3u'), int(K['cb']))
+nout('FB', 'NA', 'O_FB', KN, 'O_FB -: N(A) x kn/10; its cascode scaled with it', cf=round(int(K['ca']) * KN / 10))
 f('n', 'MNBP', 'O_BP', 'NB', 'VSS', NFB, 4, 'O_BP +: N(B) x0.4, no cascode: the BP load diode holds O_BP near 0.8 V, below a cascode\'s headroom, and its 50 kohm makes Rout moot')
 
 # cascode gate bias
 sch.section('Cascode biases')
 f('p', 'MVN1', 'VCN', 'DA', 'VDD', PF, 1, 'VCN source: a finger of A and one of B, %.2f uA, signal cancels' % (ITAIL / 10))
 f('p', 'MVN2', 'VCN', 'DB', 'VDD', PF, 1, '')
-n('MVN', 'VCN', 'VCN', 'VSS', '0.5u', '16u', 1, 'VCN diode: about 1.2 V, 0.4 V across the NMOS mirrors')
-n('MVP', 'VCP', 'IB', 'VSS', '0.5u', '5u', 1, 'VCP sink: 0.5 uA from IB')
-p('MVP1', 'VCP', 'VCP', 'VDD', '0.5u', '8u', 1, 'VCP diode: about VDD - 1.3 V, 0.4 V across the PMOS mirrors')
+n('MVN', 'VCN', 'VCN', 'VSS', '0.5u', K['lvn'] + 'u', 1, 'VCN diode: about 1.2 V, 0.4 V across the NMOS mirrors')
+n('MVP', 'VCP', 'IB', 'VSS', '%gu' % (0.5 * KB), '5u', 1, 'VCP sink: 0.5 uA from IB')
+p('MVP1', 'VCP', 'VCP', 'VDD', '0.5u', K['lvp'] + 'u', 1, 'VCP diode: about VDD - 1.3 V, 0.4 V across the PMOS mirrors')
 
 # power-down switches
 sch.section('Power-down')

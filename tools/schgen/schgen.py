@@ -87,11 +87,12 @@ class Schematic:
         """An sg13_hv_pmos whose comment reads 'NAME: c' (no text when c is empty)."""
         self.pmos(name, d, g, s, w, l, m, comment='%s: %s' % (name, c) if c else '')
 
-    def pair_and_tail(self, unit, tail_w, tail_comment, unit_comment):
-        """An OTA's input stage: the IB diode (the unit device 2u/5u), a two-finger tail MT from
-        it, and four pair units in the order A B B A."""
+    def pair_and_tail(self, unit, tail_w, tail_comment, unit_comment, ib_w='2u'):
+        """An OTA's input stage: the IB diode (IB_W/5u), a two-finger tail MT from it, and four
+        pair units in the order A B B A."""
         self.section('Pair and tail')
-        self.n('MB', 'IB', 'IB', 'VSS', '2u', '5u', 1, 'IB diode, the unit device 2u/5u at 2 uA')
+        self.n('MB', 'IB', 'IB', 'VSS', ib_w, '5u', 1,
+               'IB diode, %s/5u at 2 uA: wide, so that the tail keeps its margin over little Vds' % ib_w)
         self.nmos('MT', 'TAIL', 'IB', 'VSS', tail_w, '5u', 1, comment='MT: ' + tail_comment, ng=2)
         self.n('M1A', 'DA', 'INP', 'TAIL', *unit, 1, 'pair unit, INP side: ' + unit_comment)
         self.n('M2A', 'DB', 'INN', 'TAIL', *unit, 1, 'pair unit, INN side')
