@@ -36,7 +36,7 @@ set rows {
         {ota3 MPLP 0.5 2.5 20 SLP DA VDD} {ota3 MPLPC 1 1 8 O_LP VCPA SLP}
         {ota3 MVPA1 0.5 8 1 VCPA VCPA VDD} {ota3 MSPVCPA 1 1 1 VCPA PDB VDD} {ota3 MVN1 0.5 8 1 VCN VCPA VDD}}}
     {pmos {
-        {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 16 SFB DB VDD}
+        {ota5 MPFBC 1 1 4 O_FB VCP SFB} {ota5 MPFB 0.5 2.5 15 SFB DB VDD}
         {ota5 MPB 0.5 2.5 10 SB DB VDD} {ota5 MPBC 1 1 4 DB VCP SB} {ota5 MSPDB 1 1 1 DB PDB VDD}
         {ota5 MPFDB 0.5 2.5 10 SFDB DB VDD} {ota5 MPFDBC 1 1 4 NB VCP SFDB}
         {ota5 MVN2 0.5 2.5 1 VCN DB VDD} {ota5 MVP1 0.5 7 1 VCP VCP VDD} {ota5 MSPVCP 1 1 1 VCP PDB VDD}}}
@@ -49,7 +49,7 @@ set rows {
         {ota3 MNFBC 2 1 2 O_FB VCN TNFB} {ota3 MNAC 2 1 2 NA VCN TA}
         {ota3 MNFB 2 16 4 TNFB NA VSS} {ota3 MNA 2 16 4 TA NA VSS} {ota3 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
-        {ota5 MNFBC 1 1 5 O_FB VCN TFB} {ota5 MNFB 0.5 8 17 TFB NA VSS}
+        {ota5 MNFBC 1 1 5 O_FB VCN TFB} {ota5 MNFB 0.5 8 16 TFB NA VSS}
         {ota5 MNA 0.5 8 10 TNA NA VSS} {ota5 MNAC 1 1 3 NA VCN TNA} {ota5 MSWNA 1 1 1 NA PD VSS}}}
     {nmos {
         {ota5 MSWOINT 1 1 1 O_INT PD VSS} {ota5 MNINTC 3 3 1 O_INT VCN TINT} {ota5 MNINT 0.5 3 10 TINT NB VSS}

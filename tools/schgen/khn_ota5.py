@@ -18,7 +18,7 @@ from schgen import Schematic
 
 OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_ota5.sch'
 
-K = dict(kp='16', kn='17', pf='0.5/2.5', nfa='0.5/8', nfb='0.5/3', wire='0', gm='0.88', kb='4', lvn='16', lvp='7', cb='1', ca='3')
+K = dict(kp='15', kn='16', pf='0.5/2.5', nfa='0.5/8', nfb='0.5/3', wire='0', gm='0.88', kb='4', lvn='16', lvp='7', cb='1', ca='3')
 for a in sys.argv[1:]:
     k, v = a.split('=')
     assert k in K, 'unknown knob ' + k
