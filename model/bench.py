@@ -100,30 +100,29 @@ def evaluate(folder):
     r = model.r
     low, w0 = 5e3, 2 * np.pi * 500e3
     gm1, gm2 = r['y21'](low).real, -r['y12'](low).real
-    lag14 = -np.angle(r['y14'](500e3) / r['y14'](low))
-    c1 = (r['y11'](500e3).imag + r['y11'](low).real * np.sin(lag14) + r['ys1'](500e3).imag) / w0
+    fb = model.gm_part_y11(np.array([low, 500e3]))
+    c1 = r['y14'](500e3).imag / w0
     c2 = r['y22'](500e3).imag / w0
     r1 = 1 / r['ys1'](low).real if r['ys1'](low).real > 0 else np.inf
     r2 = 1 / r['y22'](low).real if r['y22'](low).real > 0 else np.inf
-    b11 = r['y11'](low).real / gm1
+    b11 = fb[0].real / gm1
     terms = khn.resistance_terms(gm1, gm2, r1, r2, khn.q_ideal(gm1, gm2, c1, c2, b11))
+    zin = 1 / r['yh'](500e3)
     out = {
         'model_f0_khz': f0 / 1e3, 'model_q': q, 'model_bp_peak_db': peak,
         'model_bp_5k_db': db(bp5), 'model_hp_5k_db': db(hp5), 'model_lp_5k_db': db(lp5),
         'model_noise_na': total * 1e9,
         'gm1_us': gm1 * 1e6, 'gm2_us': gm2 * 1e6, 'c1_pf': c1 * 1e12, 'c2_pf': c2 * 1e12,
-        'b11': b11, 'b13': r['y13'](low).real / gm1, 'b14': -r['y14'](low).real / gm1,
-        'b22': r['y22o'](low).real / gm2, 'b23': -r['y23'](low).real / gm2,
-        'a1': -r['a1'](low).real, 'a2': -r['a2'](low).real,
+        'b11': b11, 'b13': r['y13'](low).real / gm1, 'b22': r['y22o'](low).real / gm2,
+        'a1': -r['a1'](low).real, 'khp': r['khp'](low).real,
         'lag_int_deg': -np.degrees(np.angle(r['y21'](500e3) / r['y21'](low))),
         'lag_fb3_deg': -np.degrees(np.angle(r['y12'](500e3) / r['y12'](low))),
-        'lag_hp5_deg': np.degrees(lag14),
+        'lag_fb5_deg': -np.degrees(np.angle(fb[1] / fb[0])),
+        'zin_500k_ohm': abs(zin), 'zin_500k_deg': np.degrees(np.angle(zin)),
         'r2_mohm': r2 / 1e6,
         'f0_ideal_khz': khn.f0_ideal(gm1, gm2, c1, c2) / 1e3,
         'q_ideal': khn.q_ideal(gm1, gm2, c1, c2, b11),
         'k_bp0_db': db(terms['k_bp0']),
-        'k_hp0_mirror_db': db(khn.hp_leakage(-r['a1'](low).real, -r['a2'](low).real, gm2,
-                                              -r['y23'](low).real)),
     }
     for name, value in shares.items():
         out[f'noise_{name}_na'] = value * 1e9

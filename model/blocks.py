@@ -54,10 +54,11 @@ def noise_density(folder, name):
 
 
 # Sign of each file's current against the model's definition (model/khn.py): the decks read the
-# current that a block drives into a held node, so the self-admittances Y11, Y22 and ys1 are the
-# negatives of what the held node's source reads.
+# current that a block drives into a held node, so the self-admittances Y11, Y22, Ycc and ys1 are
+# the negatives of what the held node's source reads. yh is written as khn_hpsum's own input
+# admittance.
 SIGNS = {'y11': -1, 'y12': 1, 'y21': 1, 'y22': -1, 'y13': 1, 'y14': 1, 'y22o': 1, 'y23': 1,
-         'a1': 1, 'a2': 1, 'ys1': -1, 'khp': 1}
+         'y1c': 1, 'ycc': -1, 'a1': 1, 'ys1': -1, 'yh': 1, 'khp': 1}
 
 
 def responses(folder):

@@ -6,14 +6,18 @@ section IV, B: current-mirror gains).
 
 Nodes and signs (every current is the current driven into the node named):
 
-    X1:  a1*I  - Y11*V1 + y12*V2 - Ys1*V1 = 0      splitter copy a1, OTA5's O_FB in Y11,
-                                                   OTA3's O_FB as y12 = -b21*gm2, splitter Rout
-    X2:  y21*V1 - Y22*V2 = 0                       OTA5's O_INT, y21 = b12*gm1; Y22 = sC2 + 1/R2
-    BP = y13*V1,  LP = y22o*V2                     O_BP = b13*gm1, O_LP = b22*gm2
-    HP = khp * (a2*I + y14*V1 + y23*V2)            OUT2, O_HP of both OTAs, khn_hpsum's gain
+    X1:  a1*I - (Y11 + Ys1)*V1 + y12*V2 + y1c*Vc = 0   splitter copy a1, OTA5's O_FB and C1 in
+                                                       Y11, OTA3's O_FB as y12 = -b21*gm2,
+                                                       splitter Rout in Ys1, C1 from C1B in y1c
+    X2:  y21*V1 - Y22*V2 = 0                           OTA5's O_INT, y21 = b12*gm1; Y22 = sC2 + 1/R2
+    C1B: y14*V1 + y23*V2 - (Ycc + Yh)*Vc = 0           C1 in y14 and Ycc (the core's side),
+                                                       khn_hpsum's input admittance Yh
+    BP = y13*V1,  LP = y22o*V2,  HP = khp*Yh*Vc        O_BP = b13*gm1, O_LP = b22*gm2, and
+                                                       khn_hpsum's gain from its input current
 
 Y11 = sC1 + b11*gm1 (OTA5's O_FB onto its own input node) + 1/R1. Each admittance is a function
-of frequency taken from a block simulation, so the mirrors' excess phase is in it.
+of frequency taken from a block simulation, so the mirrors' excess phase is in it. With Yh large,
+Vc is small and HP = khp*(y14*V1 + y23*V2): C1's own current, i(C1) = I - I_LP - I_BP by KCL.
 """
 import numpy as np
 
@@ -53,9 +57,11 @@ class Response:
 
 
 class Biquad:
-    """The whole loop from its blocks' responses: splitter (a1, a2, ys1), core (y11 to y23), hpsum."""
+    """The whole loop from its blocks' responses: splitter (a1, ys1), core (y11 to y23, y1c, ycc),
+    khn_hpsum (yh, khp)."""
 
-    NAMES = ('a1', 'a2', 'ys1', 'y11', 'y12', 'y21', 'y22', 'y13', 'y14', 'y22o', 'y23', 'khp')
+    NAMES = ('a1', 'ys1', 'y11', 'y12', 'y21', 'y22', 'y13', 'y14', 'y22o', 'y23', 'y1c', 'ycc',
+             'yh', 'khp')
 
     def __init__(self, **responses):
         missing = [n for n in self.NAMES if n not in responses]
@@ -63,42 +69,43 @@ class Biquad:
             raise ValueError('missing block responses: ' + ', '.join(missing))
         self.r = responses
 
-    def nodes(self, f, current=1.0):
-        """V1, V2 for a sensor current I (the splitter's input) at frequencies f."""
+    def plate(self, f):
+        """Vc/V1 at C1's lower plate, and X1's admittance with C1B's share in it."""
         r = self.r
-        y11 = r['y11'](f) + r['ys1'](f)
+        g = (r['y14'](f) + r['y23'](f) * r['y21'](f) / r['y22'](f)) / (r['ycc'](f) + r['yh'](f))
+        return g, r['y11'](f) + r['ys1'](f) - r['y1c'](f) * g
+
+    def nodes(self, f, current=1.0):
+        """V1, V2 and Vc for a sensor current I (the splitter's input) at frequencies f."""
+        r = self.r
+        g, y11 = self.plate(f)
         loop = r['y12'](f) * r['y21'](f) / r['y22'](f)
         v1 = r['a1'](f) * current / (y11 - loop)
         v2 = r['y21'](f) * v1 / r['y22'](f)
-        return v1, v2
+        return v1, v2, g * v1
 
     def outputs(self, f, current=1.0):
         """LP, BP and HP output currents for a sensor current I."""
         r = self.r
-        v1, v2 = self.nodes(f, current)
-        lp = r['y22o'](f) * v2
-        bp = r['y13'](f) * v1
-        hp = r['khp'](f) * (r['a2'](f) * current + r['y14'](f) * v1 + r['y23'](f) * v2)
-        return lp, bp, hp
+        v1, v2, vc = self.nodes(f, current)
+        return r['y22o'](f) * v2, r['y13'](f) * v1, r['khp'](f) * r['yh'](f) * vc
 
     def noise_outputs(self, f, source):
         """BP current per unit of a noise source: 'split' (current at OUT1), 'vn1' and 'vn2'
         (voltages at OTA5's and OTA3's inputs), 'vref' (VREF at both OTAs' INN), 'bp' (current
         added at BP)."""
         r = self.r
-        y11 = r['y11'](f) + r['ys1'](f)
+        if source not in ('split', 'vn1', 'vn2', 'vref', 'bp'):
+            raise ValueError(f'unknown noise source {source}')
+        _, y11 = self.plate(f)
         y12, y21, y22, y13 = r['y12'](f), r['y21'](f), r['y22'](f), r['y13'](f)
-        # an input voltage e of an OTA adds its output currents as if its input node moved by e
+        # an input voltage e of an OTA adds its output currents as if its input node moved by e:
+        # OTA5 feeds X1 through its O_FB part of y11 (g11), X2 through y21; OTA3 feeds X1 through y12
         e1 = {'vn1': 1.0, 'vref': -1.0}.get(source, 0.0)
         e2 = {'vn2': 1.0, 'vref': -1.0}.get(source, 0.0)
         inject = 1.0 if source == 'split' else 0.0
-        if source not in ('split', 'vn1', 'vn2', 'vref', 'bp'):
-            raise ValueError(f'unknown noise source {source}')
-        # X1: inject - y11*V1 - (y11 - jwC1 parts that are gm)... the OTA outputs see V + e:
-        # OTA5 feeds X1 through its O_FB part of y11 (g11), X2 through y21; OTA3 feeds X1 through y12.
         g11 = self.gm_part_y11(f)
-        # X2: y21*(V1 + e1) - y22*V2 = 0  ->  V2 = y21*(V1 + e1)/y22
-        # X1: inject - y11*V1 - g11*e1 + y12*(V2 + e2) = 0
+        # X2: y21*(V1 + e1) - y22*V2 = 0;  X1: inject - y11*V1 - g11*e1 + y12*(V2 + e2) = 0
         a = y11 - y12 * y21 / y22
         v1 = (inject - g11 * e1 + y12 * y21 * e1 / y22 + y12 * e2) / a
         bp = y13 * (v1 + e1)
@@ -107,11 +114,8 @@ class Biquad:
         return bp
 
     def gm_part_y11(self, f):
-        """OTA5's O_FB part of Y11: b11*gm1 with the lag of its matched twin O_HP (y14)."""
-        y14 = self.r['y14'](f)
-        y14_low = self.r['y14'](self.r['y14'].frequency[0])
-        g11 = self.r['y11'](self.r['y11'].frequency[0]).real
-        return g11 * y14 / y14_low
+        """OTA5's O_FB part of Y11: Y11 less C1's branch (y14, the current C1 passes to C1B)."""
+        return self.r['y11'](f) - self.r['y14'](f)
 
 
 def peak_and_q(f, bp):
@@ -167,7 +171,7 @@ def resistance_terms(gm1, gm2, r1, r2, q):
     return {'r': r, 'f0_ratio': np.sqrt(r), 'q_ratio': q_ratio, 'k_bp0': k_bp0, 'k_hp0': k_hp0}
 
 
-def hp_leakage(a1, a2, b21, b23):
-    """The low-frequency HP gain that the mirror gains leave: K_HP0 = a2 - a1*b23/b21, the
-    paper's 1 - b23/b21 (section IV.B, eq. 10) with the splitter's two copies."""
-    return a2 - a1 * b23 / b21
+def hp_leakage(b21, b23):
+    """The low-frequency HP gain that a subtracted HP leaves: the paper's K_HP0 = 1 - b23/b21
+    (section IV.B, eq. 10). HP taken from C1's own current has no such term."""
+    return 1 - b23 / b21

@@ -284,13 +284,11 @@ def test_hpsum_known_copy(params, where):
 # ---- ota5_ac, ota3_ac: DC residues, gm, gain ratios, lags, Rout, margin, supply, power-down ----
 
 OTA5_DEVICES = ["xmpa", "xmpac", "xmpb", "xmpbc", "xmpfda", "xmpfdac", "xmpfdb", "xmpfdbc",
-                "xmpint", "xmpintc", "xmpfb", "xmpfbc", "xmphp", "xmphpc", "xmpbp", "xmpbpc", "xmt",
-                "xmna", "xmnac", "xmnb", "xmnbc", "xmnint", "xmnintc", "xmnfb", "xmnfbc", "xmnhp",
-                "xmnhpc", "xmnbp"]
+                "xmpint", "xmpintc", "xmpfb", "xmpfbc", "xmpbp", "xmpbpc", "xmt", "xmna", "xmnac",
+                "xmnb", "xmnbc", "xmnint", "xmnintc", "xmnfb", "xmnfbc", "xmnbp"]
 OTA3_DEVICES = ["xmpa", "xmpac", "xmpfd", "xmpfdc", "xmplp", "xmplpc", "xmx", "xmpbc", "xmpfbc",
-                "xmphpc", "xmpd1", "xmpf1", "xmph1", "xmt", "xmxs", "xmnac", "xmnfbc", "xmnhpc",
-                "xmnd1", "xmnf1", "xmnh1"]
-OTA_VREF = 1.5  # the benches' VREF, where O_INT and O_FB are held
+                "xmpb", "xmpfb", "xmt", "xmxs", "xmnac", "xmnfbc", "xmna", "xmnfb"]
+OTA_VREF = 1.5  # the khn_bias stand-in's VREF, where O_INT and O_FB are held
 
 
 def ota_gm(params, out):
@@ -312,14 +310,14 @@ def ota_margin(params, devices):
     return margins[least] * 1e3, f"{devices[least]}.nsg13_hv_{kinds[least]}mos"
 
 
-OTA5_A = dict(gm_int=10.7e-6, gm_fb=-17.7e-6, gm_hp=-17.8e-6, gm_bp=10.9e-6, tau_int=2e-8,
-              tau_fb=4e-8, tau_hp=5e-8, tau_bp=1e-8, dc_int=7.5e-9, dc_fb=-167e-9, dc_hp=-160e-9,
+OTA5_A = dict(gm_int=10.7e-6, gm_fb=-17.7e-6, gm_bp=10.9e-6, tau_int=2e-8,
+              tau_fb=4e-8, tau_bp=1e-8, dc_int=7.5e-9, dc_fb=-167e-9,
               dc_bp=2.0e-6, rout=1e9, r_switch=5.5e3, ion=17.7e-6, ioff=30e-12, sat_device=1,
               sat_low=0.35)
-OTA5_B = dict(gm_int=9.2e-6, gm_fb=-15.1e-6, gm_hp=-14.9e-6, gm_bp=9.3e-6, tau_int=6e-8,
-              tau_fb=2.5e-8, tau_hp=1.5e-8, tau_bp=3e-8, dc_int=-2.2e-9, dc_fb=-150e-9,
-              dc_hp=-170e-9, dc_bp=2.1e-6, rout=1.5e9, r_switch=7.5e3, ion=19.1e-6, ioff=160e-12,
-              sat_device=28, sat_low=0.4)
+OTA5_B = dict(gm_int=9.2e-6, gm_fb=-15.1e-6, gm_bp=9.3e-6, tau_int=6e-8,
+              tau_fb=2.5e-8, tau_bp=3e-8, dc_int=-2.2e-9, dc_fb=-150e-9,
+              dc_bp=2.1e-6, rout=1.5e9, r_switch=7.5e3, ion=19.1e-6, ioff=160e-12,
+              sat_device=24, sat_low=0.4)
 
 
 def check_ota_supply_and_margin(fig, out, params, held, devices):
@@ -342,26 +340,24 @@ def check_ota_supply_and_margin(fig, out, params, held, devices):
 def test_ota5_known_outputs(params):
     fig, out, rc = run_bench("blocks/ota5_ac.sp", "ota5_vccs.sp", params)
     assert not failed(out, rc), out[-2000:]
-    for out_name in ("int", "fb", "hp"):
+    for out_name in ("int", "fb"):
         assert fig[f"dc_{out_name}_na"] == pytest.approx(params[f"dc_{out_name}"] * 1e9, rel=1e-4)
     assert fig["dc_bp_ua"] == pytest.approx(params["dc_bp"] * 1e6, rel=1e-4)
-    gm = {name: ota_gm(params, name) for name in ("int", "fb", "hp", "bp")}
+    gm = {name: ota_gm(params, name) for name in ("int", "fb", "bp")}
     for name, value in gm.items():
         assert fig[f"gm_{name}_us"] == pytest.approx(value, rel=1e-4)
         assert fig[f"lag_{name}_deg"] == pytest.approx(ota_lag(params, name), abs=1e-3)
     assert fig["b11"] == pytest.approx(-gm["fb"] / gm["int"], rel=1e-4)
-    assert fig["b14"] == pytest.approx(-gm["hp"] / gm["int"], rel=1e-4)
     assert fig["b13"] == pytest.approx(gm["bp"] / gm["int"], rel=1e-4)
-    assert fig["b14_b11_pct"] == pytest.approx((gm["hp"] / gm["fb"] - 1) * 100, abs=1e-3)
     check_ota_supply_and_margin(fig, out, params, "int", OTA5_DEVICES)
 
 
-OTA3_A = dict(gm_fb=-12.3e-6, gm_lp=12.4e-6, gm_hp=-12.2e-6, tau_fb=3e-8, tau_lp=6e-9, tau_hp=4e-8,
-              dc_fb=-5e-9, dc_lp=3.9e-6, dc_hp=-6e-9, rout=2.2e9, r_switch=5.5e3, ion=25.4e-6,
+OTA3_A = dict(gm_fb=-12.3e-6, gm_lp=12.4e-6, tau_fb=3e-8, tau_lp=6e-9,
+              dc_fb=-5e-9, dc_lp=3.9e-6, rout=2.2e9, r_switch=5.5e3, ion=25.4e-6,
               ioff=90e-12, vcn_level=1.9, vcp_level=1.6, sat_device=1, sat_low=0.4)
-OTA3_B = dict(gm_fb=-10.4e-6, gm_lp=10.2e-6, gm_hp=-10.5e-6, tau_fb=5e-8, tau_lp=1.5e-8,
-              tau_hp=2e-8, dc_fb=4e-9, dc_lp=4.1e-6, dc_hp=-9e-9, rout=1.4e9, r_switch=8e3,
-              ion=26.7e-6, ioff=250e-12, vcn_level=1.52, vcp_level=1.66, sat_device=21,
+OTA3_B = dict(gm_fb=-10.4e-6, gm_lp=10.2e-6, tau_fb=5e-8, tau_lp=1.5e-8,
+              dc_fb=4e-9, dc_lp=4.1e-6, rout=1.4e9, r_switch=8e3,
+              ion=26.7e-6, ioff=250e-12, vcn_level=1.52, vcp_level=1.66, sat_device=17,
               sat_low=0.45)
 
 
@@ -369,16 +365,15 @@ OTA3_B = dict(gm_fb=-10.4e-6, gm_lp=10.2e-6, gm_hp=-10.5e-6, tau_fb=5e-8, tau_lp
 def test_ota3_known_outputs(params):
     fig, out, rc = run_bench("blocks/ota3_ac.sp", "ota3_vccs.sp", params)
     assert not failed(out, rc), out[-2000:]
-    for out_name in ("fb", "hp"):
+    for out_name in ("fb",):
         assert fig[f"dc_{out_name}_na"] == pytest.approx(params[f"dc_{out_name}"] * 1e9, rel=1e-4)
     assert fig["dc_lp_ua"] == pytest.approx(params["dc_lp"] * 1e6, rel=1e-4)
     assert fig["vcn_v"] == pytest.approx(params["vcn_level"], rel=1e-5)
     assert fig["vcp_v"] == pytest.approx(params["vcp_level"], rel=1e-5)
-    gm = {name: ota_gm(params, name) for name in ("fb", "hp", "lp")}
+    gm = {name: ota_gm(params, name) for name in ("fb", "lp")}
     for name, value in gm.items():
         assert fig[f"gm_{name}_us"] == pytest.approx(value, rel=1e-4)
         assert fig[f"lag_{name}_deg"] == pytest.approx(ota_lag(params, name), abs=1e-3)
-    assert fig["b23_b21_pct"] == pytest.approx((gm["hp"] / gm["fb"] - 1) * 100, abs=1e-3)
     assert fig["b22"] == pytest.approx(-gm["lp"] / gm["fb"], rel=1e-4)
     check_ota_supply_and_margin(fig, out, params, "fb", OTA3_DEVICES)
 
@@ -388,13 +383,13 @@ def test_ota3_known_outputs(params):
 MISSING_OUTPUT = [
     ("blocks/split_dc.sp", "split_copies.sp", "IN OUT1 OUT2 IB", "IN OUT1 IB", SPLIT_FIRST),
     ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "VSS XHP HP VREF", "VSS XHP VREF", HPSUM_FIRST),
-    ("blocks/ota5_ac.sp", "ota5_vccs.sp", "O_BP O_HP IB", "O_BP IB", OTA5_A),
-    ("blocks/ota3_ac.sp", "ota3_vccs.sp", "O_FB O_LP O_HP", "O_FB O_HP", OTA3_A),
+    ("blocks/ota5_ac.sp", "ota5_vccs.sp", "O_FB O_BP IB", "O_FB IB", OTA5_A),
+    ("blocks/ota3_ac.sp", "ota3_vccs.sp", "O_FB O_LP IB", "O_FB IB", OTA3_A),
 ]
 
 
 @pytest.mark.parametrize("bench, case, old, new, params", MISSING_OUTPUT,
-                         ids=["split without OUT2", "hpsum without HP", "ota5 without O_HP",
+                         ids=["split without OUT2", "hpsum without HP", "ota5 without O_BP",
                               "ota3 without O_LP"])
 def test_missing_output_fails(bench, case, old, new, params):
     # the bench's instance no longer fits, and nothing may be printed
@@ -406,7 +401,7 @@ def test_missing_output_fails(bench, case, old, new, params):
 MISSING_READ = [
     ("blocks/split_dc.sp", "split_copies.sp", "xmo2c d11", "xmo2x d11", SPLIT_FIRST, "xmo2c"),
     ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "xmpcg1 dcg", "xmpcgx dcg", HPSUM_FIRST, "xmpcg1"),
-    ("blocks/ota5_ac.sp", "ota5_vccs.sp", "xmnbp d28", "xmnbx d28", OTA5_A, "xmnbp"),
+    ("blocks/ota5_ac.sp", "ota5_vccs.sp", "xmnbp d24", "xmnbx d24", OTA5_A, "xmnbp"),
     ("blocks/ota3_ac.sp", "ota3_vccs.sp", "vcp_hold vcpa", "vcp_hold vcpx", OTA3_A, "vcpa"),
 ]
 

@@ -17,14 +17,16 @@ C1 = 4 * C2
 GRID = np.logspace(3, 7, 8001)
 
 
-def ideal(gm1=GM, gm2=GM, c1=C1, c2=C2, b11=1.0, b23=1.0, b14=1.0, a2=1.0):
-    """The paper's ideal loop with unit mirror gains unless told."""
+def ideal(gm1=GM, gm2=GM, c1=C1, c2=C2, b11=1.0, b21=1.0, yh=1e3):
+    """The paper's ideal loop with unit mirror gains unless told; C1 runs from X1 to C1B, which
+    khn_hpsum holds through its input admittance yh (S)."""
     k = khn.Response.constant
+    cap = khn.Response.admittance
     return khn.Biquad(
-        a1=k(1.0, 'a1'), a2=k(a2, 'a2'), ys1=k(0.0, 'ys1'), khp=k(1.0, 'khp'),
-        y11=khn.Response.admittance(b11 * gm1, c1, 'y11'), y12=k(-gm2, 'y12'), y21=k(gm1, 'y21'),
-        y22=khn.Response.admittance(0.0, c2, 'y22'), y13=k(gm1, 'y13'), y14=k(-b14 * gm1, 'y14'),
-        y22o=k(gm2, 'y22o'), y23=k(-b23 * gm2, 'y23'))
+        a1=k(1.0, 'a1'), ys1=k(0.0, 'ys1'), khp=k(1.0, 'khp'), yh=k(yh, 'yh'),
+        y11=cap(b11 * gm1, c1, 'y11'), y12=k(-b21 * gm2, 'y12'), y21=k(gm1, 'y21'),
+        y22=cap(0.0, c2, 'y22'), y13=k(gm1, 'y13'), y14=cap(0.0, c1, 'y14'), y22o=k(gm2, 'y22o'),
+        y23=k(0.0, 'y23'), y1c=cap(0.0, c1, 'y1c'), ycc=cap(0.0, c1, 'ycc'))
 
 
 def test_ideal_khn_gives_f0_and_q():
@@ -51,12 +53,26 @@ def test_ideal_gains_at_5k():
     assert abs(lp) == pytest.approx(1.0, abs=1e-4)
 
 
-@pytest.mark.parametrize('b23, expect', [(1.01, -40.0), (0.99, -40.0), (1.001, -59.2)])
-def test_mirror_error_leaks_into_hp(b23, expect):
-    hp = ideal(b23=b23).outputs(5e3)[2]
-    print(f'b23 = {b23}: HP(5k) {20 * np.log10(abs(hp)):.2f} dB')
-    assert 20 * np.log10(abs(hp)) == pytest.approx(expect, abs=0.6)
-    assert khn.hp_leakage(1.0, 1.0, 1.0, b23) == pytest.approx(1 - b23)
+@pytest.mark.parametrize('b21', [1.01, 0.99])
+def test_mirror_error_stays_out_of_hp(b21):
+    # HP is C1's own current: a 1 % error in OTA3's feedback moves f0 and Q, not the rejection
+    hp = ideal(b21=b21).outputs(5e3)[2]
+    print(f'b21 = {b21}: HP(5k) {20 * np.log10(abs(hp)):.3f} dB')
+    assert 20 * np.log10(abs(hp)) == pytest.approx(-80.0 - 20 * np.log10(b21), abs=0.01)
+    assert khn.hp_leakage(1.0, b21) == pytest.approx(1 - b21)
+
+
+@pytest.mark.parametrize('zin', [1e3, 300.0])
+def test_sense_resistance_lowers_q(zin):
+    # khn_hpsum's input as a resistance R in series with C1: the loop's characteristic equation
+    # s^2*C1*C2*(1 + gm*R) + s*(gm*C2 + gm^2*C1*R) + gm^2 = 0 gives Q = 1.933 for 1 kohm
+    _, bp, _ = ideal(yh=1 / zin).outputs(GRID)
+    _, q, _ = khn.peak_and_q(GRID, bp)
+    a = C1 * C2 * (1 + GM * zin)
+    q_pole = np.sqrt(GM ** 2 * a) / (GM * C2 + GM ** 2 * C1 * zin)
+    print(f'Zin {zin:g} ohm: Q {q:.4f}, pole Q {q_pole:.4f}')
+    assert q == pytest.approx(q_pole, rel=5e-3)
+    assert q < 2.0 * (1 - 0.5 * (2 * np.pi * F0 * C1 * zin))
 
 
 def test_factor_of_two_in_c2():

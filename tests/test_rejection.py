@@ -31,12 +31,13 @@ def test_normal_share_known():
     assert hpstats.normal_share_above(20 * np.log10(0.02), 0.01) == pytest.approx(0.0455, abs=1e-3)
 
 
-def test_draws_follow_the_mirror_sigma():
-    # 1 % sigma on b23 alone: the leakage is about |N(0, 1 %)|, so a third of draws exceed -40 dB
-    hp, errors = hpstats.draw_hp(ideal(), {'y23': 0.01}, draws=400)
-    share = np.mean(20 * np.log10(hp) > -40)
-    assert share == pytest.approx(0.317, abs=0.07)
-    hp0, _ = hpstats.draw_hp(ideal(), {'y23': 0.0}, draws=3)
+def test_draws_follow_the_sigma():
+    # 1 % sigma on the sense gain khp scales HP(5k) by 1 +- 1 %: about +-0.09 dB about -80 dB
+    hp, errors = hpstats.draw_hp(ideal(), {'khp': 0.01}, draws=400)
+    db = 20 * np.log10(hp)
+    assert np.std(db) == pytest.approx(0.087, rel=0.15)
+    assert np.mean(db) == pytest.approx(-80.0, abs=0.02)
+    hp0, _ = hpstats.draw_hp(ideal(), {'khp': 0.0}, draws=3)
     assert 20 * np.log10(hp0) == pytest.approx([-80.0] * 3, abs=0.05)
 
 

@@ -1,23 +1,21 @@
 khn_ota3 bench: gm, gains, phase lag and DC residue of every output, Rout at O_FB, saturation margin, supply current
-* IB is fed from a current source (from its own supply), 2.0 uA unless the parameter ib is set;
-* the corners' bias spans about 1.5 to 2.4 uA. VREF is the parameter vref (1.5 V; 1.35 to 1.75 V).
-* INN is VREF = 1.5 V; INP = 1.5 V DC plus AC. O_FB and O_HP go into nodes held at VREF, O_LP into
-* an NMOS diode (W 4u L 2u), each through a 0 V source that reads its current (i(V...) > 0: current
+* IB and VREF come from khn_bias at the corner. INN is VREF; INP is VREF plus AC. O_FB goes into a
+* node held at VREF, O_LP into an NMOS diode (W 4u L 2u), each through a 0 V source that reads its current (i(V...) > 0: current
 * into the node). PD/PDB from sources through 1 kohm, 10 ns edges: enabled to 30 us, disabled after.
-* b23_b21_pct is the figure whose spread --samples 30 gives (mismatch of the matched pair).
 .option method=gear reltol=1e-4
 VDDS VDDS 0 {vdd}
 VMEAS VDDS VDD 0
 VSS VSS 0 0
-VIBS VIBS 0 {vdd}
-.param ib=2u vref=1.5
-IIB VIBS IB {ib}
-VREF VREF 0 {vref}
-VINP INP 0 DC {vref} AC 1
-XU VDD VSS INP VREF O_FB O_LP O_HP IB PD PDB khn_ota3
-VOFB O_FB VR1 DC 0 AC 0
-VR1 VR1 0 {vref}
-VOHP O_HP VREF 0
+* Bias: khn_bias on its own supply VDDB (enabled, trim code 100), so that each corner's own bias
+* current and VREF are used; the bias outputs that this OTA does not take go into NMOS diodes.
+VDDB VDDB 0 {vdd}
+XB VDDB VSS VDDB VDDB VSS VSS VREF IBS IB5 IB3 IBH PDX PDBX khn_bias
+XDS IBS IBS VSS VSS sg13_hv_nmos w=16u l=8u ng=1 m=4
+XD5 IB5 IB5 VSS VSS sg13_hv_nmos w=8u l=5u ng=1 m=1
+XDH IBH IBH VSS VSS sg13_hv_nmos w=8u l=8u ng=1 m=4
+VINP INP VREF DC 0 AC 1
+XU VDD VSS INP VREF O_FB O_LP IB3 PD PDB khn_ota3
+VOFB O_FB VREF DC 0 AC 0
 VOLP O_LP LLP 0
 XLLP LLP LLP VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 VPD PDS 0 PWL(0 0 30u 0 30.01u {vdd})
@@ -28,8 +26,6 @@ RPDB PDBS PDB 1k
 op
 let dc_fb_na = i(vofb)*1e9
 echo "dc_fb_na = $&dc_fb_na"
-let dc_hp_na = i(vohp)*1e9
-echo "dc_hp_na = $&dc_hp_na"
 let dc_lp_ua = i(volp)*1e6
 echo "dc_lp_ua = $&dc_lp_ua"
 let vcn = v(xu.vcn)
@@ -39,7 +35,7 @@ echo "vcp_v = $&vcp"
 * least saturation margin (vds - vdss) of the mirrors and cascodes, and the device that has it
 let smin = 10
 set sdev = none
-foreach dev xmpa.nsg13_hv_pmos xmpac.nsg13_hv_pmos xmpfd.nsg13_hv_pmos xmpfdc.nsg13_hv_pmos xmplp.nsg13_hv_pmos xmplpc.nsg13_hv_pmos xmx.nsg13_hv_pmos xmpbc.nsg13_hv_pmos xmpfbc.nsg13_hv_pmos xmphpc.nsg13_hv_pmos xmpd1.nsg13_hv_pmos xmpf1.nsg13_hv_pmos xmph1.nsg13_hv_pmos xmt.nsg13_hv_nmos xmxs.nsg13_hv_nmos xmnac.nsg13_hv_nmos xmnfbc.nsg13_hv_nmos xmnhpc.nsg13_hv_nmos xmnd1.nsg13_hv_nmos xmnf1.nsg13_hv_nmos xmnh1.nsg13_hv_nmos
+foreach dev xmpa.nsg13_hv_pmos xmpac.nsg13_hv_pmos xmpfd.nsg13_hv_pmos xmpfdc.nsg13_hv_pmos xmplp.nsg13_hv_pmos xmplpc.nsg13_hv_pmos xmx.nsg13_hv_pmos xmpbc.nsg13_hv_pmos xmpfbc.nsg13_hv_pmos xmpb.nsg13_hv_pmos xmpfb.nsg13_hv_pmos xmt.nsg13_hv_nmos xmxs.nsg13_hv_nmos xmnac.nsg13_hv_nmos xmnfbc.nsg13_hv_nmos xmna.nsg13_hv_nmos xmnfb.nsg13_hv_nmos
   let m = @n.xu.{$dev}[vds] - @n.xu.{$dev}[vdss]
   if m < smin
     let smin = m
@@ -51,23 +47,16 @@ echo "sat_margin_mv = $&sat_margin_mv"
 echo "least margin: $sdev"
 ac lin 1 5k 5k
 let gfb = real(i(vofb))
-let ghp = real(i(vohp))
 let glp = real(i(volp))
 let gm_fb_us = gfb*1e6
 echo "gm_fb_us = $&gm_fb_us"
-let gm_hp_us = ghp*1e6
-echo "gm_hp_us = $&gm_hp_us"
 let gm_lp_us = glp*1e6
 echo "gm_lp_us = $&gm_lp_us"
-let b23_b21_pct = (ghp/gfb-1)*100
-echo "b23_b21_pct = $&b23_b21_pct"
 let b22 = -glp/gfb
 echo "b22 = $&b22"
 ac lin 1 500k 500k
 let lag_fb_deg = -cph(-i(vofb))*180/pi
 echo "lag_fb_deg = $&lag_fb_deg"
-let lag_hp_deg = -cph(-i(vohp))*180/pi
-echo "lag_hp_deg = $&lag_hp_deg"
 let lag_lp_deg = -cph(i(volp))*180/pi
 echo "lag_lp_deg = $&lag_lp_deg"
 alter @vinp[acmag] = 0

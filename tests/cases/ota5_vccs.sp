@@ -4,11 +4,10 @@
 * while enabled. O_INT has rout to INN and, in power-down (PD high), a switch of r_switch to VSS.
 * VDD carries ion enabled and ioff disabled. Kit MOS devices with the names that the bench reads
 * sit at a fixed gate drive and 0.8 V of Vds, the one numbered sat_device (in the bench's order)
-* at sat_low.
-* Parameters, given by the test: gm_int, gm_fb, gm_hp, gm_bp (S); tau_int, tau_fb, tau_hp, tau_bp
-* (s); dc_int, dc_fb, dc_hp, dc_bp (A); rout, r_switch (ohm); ion, ioff (A); sat_device (0 for
-* none), sat_low (V).
-.subckt khn_ota5 VDD VSS INP INN O_INT O_FB O_BP O_HP IB PD PDB
+* at sat_low. A khn_bias stand-in feeds IB and VREF.
+* Parameters, given by the test: gm_int, gm_fb, gm_bp (S); tau_int, tau_fb, tau_bp (s); dc_int,
+* dc_fb, dc_bp (A); rout, r_switch (ohm); ion, ioff (A); sat_device (0 for none), sat_low (V).
+.subckt khn_ota5 VDD VSS INP INN O_INT O_FB O_BP IB PD PDB
 * pin loads
 rbias IB VSS 100k
 * enable
@@ -19,18 +18,14 @@ rpole_int ndiff nint 1k
 cpole_int nint VSS {tau_int/1k}
 rpole_fb ndiff nfb 1k
 cpole_fb nfb VSS {tau_fb/1k}
-rpole_hp ndiff nhp 1k
-cpole_hp nhp VSS {tau_hp/1k}
 rpole_bp ndiff nbp 1k
 cpole_bp nbp VSS {tau_bp/1k}
 * outputs: current into the node that a pin feeds
 gout_int VSS O_INT nint VSS {gm_int}
 gout_fb VSS O_FB nfb VSS {gm_fb}
-gout_hp VSS O_HP nhp VSS {gm_hp}
 gout_bp VSS O_BP nbp VSS {gm_bp}
 bres_int VSS O_INT i = v(nen)*dc_int
 bres_fb VSS O_FB i = v(nen)*dc_fb
-bres_hp VSS O_HP i = v(nen)*dc_hp
 bres_bp VSS O_BP i = v(nen)*dc_bp
 rout_int O_INT INN {rout}
 bswitch O_INT VSS i = (1 - v(nen))*v(O_INT)/r_switch
@@ -65,37 +60,40 @@ xmpfb d11 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
 vd11 d11 VSS {3.3 - (sat_device == 11 ? sat_low : 0.8)}
 xmpfbc d12 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
 vd12 d12 VSS {3.3 - (sat_device == 12 ? sat_low : 0.8)}
-xmphp d13 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+xmpbp d13 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
 vd13 d13 VSS {3.3 - (sat_device == 13 ? sat_low : 0.8)}
-xmphpc d14 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
+xmpbpc d14 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
 vd14 d14 VSS {3.3 - (sat_device == 14 ? sat_low : 0.8)}
-xmpbp d15 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
-vd15 d15 VSS {3.3 - (sat_device == 15 ? sat_low : 0.8)}
-xmpbpc d16 ngp nrail nrail sg13_hv_pmos w=2u l=1u ng=1 m=1
-vd16 d16 VSS {3.3 - (sat_device == 16 ? sat_low : 0.8)}
-xmt d17 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmt d15 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd15 d15 VSS {sat_device == 15 ? sat_low : 0.8}
+xmna d16 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+vd16 d16 VSS {sat_device == 16 ? sat_low : 0.8}
+xmnac d17 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd17 d17 VSS {sat_device == 17 ? sat_low : 0.8}
-xmna d18 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnb d18 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd18 d18 VSS {sat_device == 18 ? sat_low : 0.8}
-xmnac d19 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnbc d19 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd19 d19 VSS {sat_device == 19 ? sat_low : 0.8}
-xmnb d20 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnint d20 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd20 d20 VSS {sat_device == 20 ? sat_low : 0.8}
-xmnbc d21 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnintc d21 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd21 d21 VSS {sat_device == 21 ? sat_low : 0.8}
-xmnint d22 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnfb d22 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd22 d22 VSS {sat_device == 22 ? sat_low : 0.8}
-xmnintc d23 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnfbc d23 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd23 d23 VSS {sat_device == 23 ? sat_low : 0.8}
-xmnfb d24 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmnbp d24 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd24 d24 VSS {sat_device == 24 ? sat_low : 0.8}
-xmnfbc d25 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
-vd25 d25 VSS {sat_device == 25 ? sat_low : 0.8}
-xmnhp d26 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
-vd26 d26 VSS {sat_device == 26 ? sat_low : 0.8}
-xmnhpc d27 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
-vd27 d27 VSS {sat_device == 27 ? sat_low : 0.8}
-xmnbp d28 ngn VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
-vd28 d28 VSS {sat_device == 28 ? sat_low : 0.8}
 .ends khn_ota5
+* khn_bias stand-in: VREF at 1.5 V and 2 uA into each bias output, from their own 3.3 V rail
+.subckt khn_bias VDD VSS EN TRIM2 TRIM1 TRIM0 VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB
+vbias_ref VREF VSS 1.5
+vbias_rail nbr VSS 3.3
+ibias_s nbr IB_SPLIT 2u
+ibias_5 nbr IB5 2u
+ibias_3 nbr IB3 2u
+ibias_h nbr IB_HPSUM 2u
+rbias_pd PD VSS 1meg
+rbias_pdb PDB VSS 1meg
+.ends khn_bias
 .lib cornerMOShv.lib mos_tt
