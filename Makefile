@@ -53,14 +53,15 @@ check: netlists measures
 	echo "== pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# main: the main job, the ac bench at typical (f0, Q, BP and HP at 5 kHz).
-main: netlists
+# main: the main job, the ac bench at typical (f0, Q, BP and HP at 5 kHz). Every target that
+# simulates needs the drawn core as well as the netlists.
+main: netlists layout
 	signoff sim signoff/khn_biquad.toml ac --corner tt --samples 0 --out build/main
 
 # blocks: the leaf cells' own benches at the three corners (design figures; no row judges them,
 # so `signoff run` does not run them).
 BLOCK_BENCHES := bias_dc split_dc hpsum_dc ota5_ac ota3_ac
-blocks: netlists
+blocks: netlists layout
 	signoff sim signoff/khn_biquad.toml $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
 
 # layout: draw khn_core with Magic's IHP device generators (layout/khn_core.tcl) into build/gds/.
@@ -82,7 +83,7 @@ check: rules
 # crossings: each block's shortest bench and the whole-circuit ac bench at the crossings of
 # signoff/crossings.toml (outside CI), written to doc/crossings.md with the commit they ran on.
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	python3 tools/crossings.py
 
 # statistics: 30 fixed-seed mismatch samples of the block benches and the ac bench at tt, the model
