@@ -25,7 +25,7 @@ clean:
 # schematics: regenerate xschem/CELL.sch for every cell with a device table in tools/schgen/
 # (python3 tools/schgen/CELL.py). The .sch files are committed, so netlists does not depend on this.
 # Add a cell here once its table exists.
-SCHGEN_CELLS := khn_bias khn_ota5 khn_ota3 khn_hpsum khn_split
+SCHGEN_CELLS := khn_bias khn_ota5 khn_ota3 khn_split
 
 .PHONY: schematics
 schematics:
