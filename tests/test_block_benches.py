@@ -7,6 +7,7 @@ checks the figures that the bench prints. The bench's own elements and measureme
 unchanged (run_bench of test_bench_measures.py). Where a bench picks a worst or a least, the
 stand-in puts it first, then last, in the bench's order.
 """
+import cmath
 import math
 import os
 import re
@@ -14,9 +15,11 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from test_bench_measures import CASES, FIGURE, SPICEINIT, failed, run_bench
+from test_bench_measures import CASES, FIGURE, KT, SPICEINIT, failed, run_bench, two_pole
 
 LN100 = math.log(100)
 
@@ -224,61 +227,159 @@ def test_split_known_copies(params, where):
     assert fig["sink_margin_mv"] == pytest.approx(expected["sink_margin_mv"], abs=0.05)
 
 
-# ---- hpsum_dc: XHP level, input resistance, current gain, sweep worsts, supply, clamp ----
+# ---- hpsum_dc: C1B level, Zin, gain and pole, loop, PSR, noise, headroom, wake, supply, 2f0, burst ----
 
-HPSUM_SWEEP = (1.4, 2.0, 2.5, 2.9)  # IB, uA
-HPSUM_VREF = 3.3 * 31 / 66
-HPSUM_CXHP = 0.3e-12  # the bench's own wire load on XHP
+HPSUM_NMOS = ["xmnb", "xmnp", "xmnpc", "xmnt", "xmn1", "xmn2"]
+HPSUM_PMOS = ["xmpb", "xmptd", "xmpcs", "xmps", "xmpsc", "xmpt", "xmp1", "xmp2", "xmcg"]
+HPSUM_GRID = [(ib, vref) for ib in ("1.4u", "2.0u", "2.5u", "2.9u") for vref in ("1.4", "1.55", "1.7")]
+HPSUM_CB = 0.3e-12                       # the bench's CC1B
+HPSUM_C1 = 1.5e-3 * (66.2e-6) ** 2       # the bench's C1, near enough for a share of a percent
+HPSUM_TPD = 1.010                        # first 5 ns sample after EN (and the stand-in's PD) switches, us
+HPSUM_PSR_GRID = np.logspace(3, math.log10(2e6), 67)   # ngspice's dec 20 from 1 kHz to 2 MHz
+
+
+def hpsum_xy(ib, vref):
+    return ib / 1e-6 - 2, (vref - 1.55) / 0.15
+
+
+def hpsum_z(params, f):
+    """The stand-in's C1B impedance, and what the bench reads: that in parallel with CC1B."""
+    w = 2 * math.pi * f
+    zb = hpsum_rc(params, f) + 1j * w * params["lin"]
+    return zb, 1 / (1 / zb + 1j * w * HPSUM_CB)
+
+
+def hpsum_rc(params, f):
+    return 1 / (1 / params["rin"] + 2j * math.pi * f * params["cin"])
+
+
+def hpsum_gain(params, f):
+    zb, zm = hpsum_z(params, f)
+    return abs(params["gain"] * zm / zb / (1 + 1j * f / params["fp"]))
+
+
+def hpsum_psr(params, f):
+    return abs(params["psr_g"] / (1 + 1j * f / params["fpsr"]) + 2j * math.pi * f * params["cpsr"]) * 1e6
+
+
+def hpsum_c1_share(params, f):
+    """The share of the current into X1 that C1 carries (X1: 0.1 pF and 100 Mohm)."""
+    w = 2 * math.pi * f
+    zx = 1 / (1 / 100e6 + 1j * w * 0.1e-12)
+    zc = 1 / (1j * w * HPSUM_C1) + hpsum_z(params, f)[1]
+    return abs(zx / (zx + zc))
 
 
 def hpsum_expected(params):
-    expected = {}
-    ctot = params["cin"] + HPSUM_CXHP
-    for f, name in ((5e3, "5k"), (2e6, "2m")):
-        w = 2 * math.pi * f
-        share = 1 / (1 + 1j * w * params["rin"] * ctot)  # of the AC current into XHP, through rin
-        expected[f"rin_{name}_kohm"] = abs(params["rin"] * share) / 1e3
-        expected[f"gain_{name}"] = abs(params["gain"] * share / (1 + 1j * f / params["fp"]))
-    expected["xhp_vref_mv"] = params["offset"] * 1e3
-    expected["hp_dc_ua"] = params["hp_dc"] * 1e6
-    xs = [ib - 2.0 for ib in HPSUM_SWEEP]
-    offsets = [params["offset"] + params["offset_x"] * x for x in xs]
-    worst = max(range(len(xs)), key=lambda n: abs(offsets[n]))
-    expected["xhp_vref_worst_mv"] = offsets[worst] * 1e3
-    hp = [params["hp_dc"] + params["hp_x"] * x for x in xs]
-    expected["hp_dc_min_ua"] = min(hp) * 1e6
-    points = [("n", params["nr_vds"] + params["nr_x"] * x) for x in xs] + \
-             [("p", params["cg_vds"] + params["cg_x"] * x) for x in xs]
-    margins = [vds - s for (_, vds), s in zip(points, vdss(points))]
-    least = min(range(len(margins)), key=margins.__getitem__)
-    expected["replica_margin_mv"] = margins[least] * 1e3
-    expected["idd_ua"] = (params["icell"] + params["hp_dc"]) * 1e6
-    expected["xhp_min_clamp_mv"] = (HPSUM_VREF + params["offset"] - 8e-6 * params["rin"]) * 1e3
-    return expected, (worst, hp.index(min(hp)), least)
+    e = {}
+    x, y = hpsum_xy(params["ib"], params["vref_level"])
+    e["c1b_vref_mv"] = (params["offset"] + params["offset_x"] * x + params["offset_y"] * y) * 1e3
+    hp = params["hp_dc"] + params["hp_x"] * x
+    e["hp_dc_ua"] = hp * 1e6
+    e["ib_ua"] = params["ib"] * 1e6
+    e["vref_v"] = params["vref_level"]
+    _, zm = hpsum_z(params, 500e3)
+    e["zin_500k_ohm"] = abs(zm)
+    e["zin_500k_deg"] = math.degrees(cmath.phase(zm))
+    e["gain_5k"] = hpsum_gain(params, 5e3)
+    g3 = e["gain_5k"] / math.sqrt(2)
+    e["pole_mhz"] = brentq(lambda f: hpsum_gain(params, f) - g3, 5e3, 1e9) / 1e6
+    e["loop_ugf_mhz"], e["loop_pm_deg"] = two_pole(params["a0"], params["f2"])
+    p = [hpsum_psr(params, f) for f in HPSUM_PSR_GRID]
+    e["psr_hp_ua_v"], e["psr_1k_ua_v"], e["psr_2m_ua_v"] = max(p), p[0], p[-1]
+    k = np.searchsorted(HPSUM_PSR_GRID, 500e3)
+    fa, fb = HPSUM_PSR_GRID[k - 1], HPSUM_PSR_GRID[k]
+    e["psr_500k_ua_v"] = p[k - 1] + (500e3 - fa) / (fb - fa) * (p[k] - p[k - 1])
+    zb, zm = hpsum_z(params, 1e6)
+    e["vn_nv"] = math.sqrt(4 * KT * hpsum_rc(params, 1e6).real) * abs(zm / zb) * 1e9
+    # headroom: the nominal point, then the grid, in the bench's order
+    kinds = ["n"] * len(HPSUM_NMOS) + ["p"] * len(HPSUM_PMOS)
+    names = HPSUM_NMOS + HPSUM_PMOS
+    dev = params["sat_device"] - 1
+    points = [(params["ib"], params["vref_level"], "at the corner's bias")] + \
+             [(float(ib[:-1]) * 1e-6, float(v), f"at ib {ib} vref {v}") for ib, v in HPSUM_GRID]
+    vds = [params["sat_low"] + params["sat_x"] * hpsum_xy(ib, v)[0] + params["sat_y"] * hpsum_xy(ib, v)[1]
+           for ib, v, _ in points]
+    sat = vdss([(kinds[dev], v) for v in vds] + [("n", 0.8), ("p", 0.8)])
+    margins = [v - s_ for v, s_ in zip(vds, sat[:-2])]
+    least = min(range(len(points)), key=margins.__getitem__)
+    e["sat_margin_mv"] = min(margins[least], 0.8 - sat[-2], 0.8 - sat[-1]) * 1e3
+    e["least"] = f"{names[dev]} {points[least][2]}"
+    # transient
+    th = params["thold"] * 1e6
+    e["release_us"] = th - HPSUM_TPD
+    ramp = lambda t: 1 - math.exp(-(t - 1.005) / (params["tau_ib"] * 1e6))
+    e["ib_release_pct"] = ramp(th) / ramp(19.9) * 100
+    e["c1b_wake_us"] = th + params["tau_w"] * 1e6 * math.log(100) - HPSUM_TPD
+    e["wake_hp_min_ua"] = (hp - params["dip"]) * 1e6
+    e["idd_ua"] = (params["icell"] + hp + params["ib"]) * 1e6
+    e["idd_pd_na"] = params["ioff"] * 1e9
+    e["c1b_pd_mv"] = params["c1b_pd"] * 1e3
+    e["x1_pd_mv"] = params["x1_pd"] * 1e3
+    zb, zm = hpsum_z(params, 1e6)
+    e["err_2f0_mv"] = params["a2"] * abs(zm / zb) * 1e3
+    e["c1_h1_ua"] = 2.233 * hpsum_c1_share(params, 500e3)
+    e["sense_min_ua"] = e["hp_dc_ua"] - 5.075 * hpsum_c1_share(params, 500e3) * hpsum_gain(params, 500e3)
+    return e, least
 
 
-HPSUM_FIRST = dict(rin=10e3, cin=1e-12, offset=-2e-3, offset_x=5e-3, hp_dc=3.4e-6, hp_x=0.5e-6,
-                   gain=1.02, fp=1e6, icell=1.1e-6, nr_vds=0.4, nr_x=0.05, cg_vds=0.6, cg_x=0.02)
-HPSUM_LAST = dict(rin=6e3, cin=0.5e-12, offset=1e-3, offset_x=4e-3, hp_dc=3.0e-6, hp_x=-0.4e-6,
-                  gain=0.97, fp=3e6, icell=0.8e-6, nr_vds=0.6, nr_x=-0.02, cg_vds=0.4, cg_x=-0.05)
+HPSUM_FIRST = dict(ib=3.2e-6, tau_ib=0.5e-6, vref_level=1.75, rin=1e3, cin=1e-18, lin=100e-6, offset=-2e-3,
+                   offset_x=5e-3, offset_y=1e-3, hp_dc=8e-6, hp_x=2e-6, gain=1.0, fp=20e6, a0=100,
+                   f2=2e6, psr_g=40e-9, fpsr=10e3, cpsr=1e-15, icell=5e-6, ioff=3e-9, c1b_pd=0.02,
+                   x1_pd=0.03, thold=2.5e-6, tau_w=0.8e-6, dip=3e-6, tdip=12e-6, a2=0.4e-3,
+                   sat_device=1, sat_low=0.35, sat_x=-0.02, sat_y=-0.03)
+HPSUM_LAST = dict(ib=1.5e-6, tau_ib=0.4e-6, vref_level=1.45, rin=600, cin=0.3e-9, lin=1e-12, offset=1e-3,
+                  offset_x=-3e-3, offset_y=2e-3, hp_dc=7e-6, hp_x=3e-6, gain=0.98, fp=40e6, a0=300,
+                  f2=400e3, psr_g=5e-9, fpsr=100e3, cpsr=5e-15, icell=4e-6, ioff=20e-9, c1b_pd=0.01,
+                  x1_pd=0.05, thold=3.2e-6, tau_w=0.5e-6, dip=2e-6, tdip=10e-6, a2=0.25e-3,
+                  sat_device=15, sat_low=0.30, sat_x=-0.03, sat_y=-0.04)
 
 
-@pytest.mark.parametrize("params,where", [(HPSUM_FIRST, (0, 0, 0)), (HPSUM_LAST, (3, 3, 7))],
+@pytest.mark.parametrize("params,where", [(HPSUM_FIRST, 0), (HPSUM_LAST, len(HPSUM_GRID))],
                          ids=["worst-first", "worst-last"])
-def test_hpsum_known_copy(params, where):
-    # In worst-first the largest offset, the least HP DC and the least margin (MNR) lie at the
-    # sweep's first bias; in worst-last at its last (the least margin in MPCG1).
-    expected, found = hpsum_expected(params)
-    assert found == where
-    fig, out, rc = run_bench("blocks/hpsum_dc.sp", "hpsum_copy.sp", params)
-    assert not failed(out, rc), out[-2000:]
-    for name in ("xhp_vref_mv", "hp_dc_ua", "xhp_vref_worst_mv", "hp_dc_min_ua", "idd_ua"):
-        assert fig[name] == pytest.approx(expected[name], rel=1e-4, abs=1e-3), name
-    for name in ("rin_5k_kohm", "rin_2m_kohm", "gain_5k", "gain_2m"):
+def test_hpsum_known_sense(params, where):
+    # In worst-first the least margin lies in the first device of the bench's list at the corner's
+    # own bias, and the worst supply rejection at 1 kHz (a conductance behind a 10 kHz pole); in
+    # worst-last in the last device at the grid's last point, and the worst at 2 MHz (a
+    # capacitance). LAST's Zin is capacitive (a lead), FIRST's inductive.
+    expected, least = hpsum_expected(params)
+    assert least == where
+    fig, out, rc = run_bench("blocks/hpsum_dc.sp", "hpsum_sense.sp", params)
+    assert not failed(out, rc), out[-3000:]
+    for name in ("c1b_vref_mv", "hp_dc_ua", "ib_ua", "vref_v", "idd_ua", "idd_pd_na", "c1b_pd_mv",
+                 "x1_pd_mv"):
+        assert fig[name] == pytest.approx(expected[name], rel=1e-3, abs=1e-3), name
+    for name in ("zin_500k_ohm", "gain_5k", "psr_hp_ua_v", "psr_1k_ua_v", "psr_2m_ua_v"):
         assert fig[name] == pytest.approx(expected[name], rel=1e-3), name
-    assert fig["replica_margin_mv"] == pytest.approx(expected["replica_margin_mv"], abs=0.05)
-    # Gear integration overshoots the clamp's 100 ns edge by a fraction of a millivolt
-    assert fig["xhp_min_clamp_mv"] == pytest.approx(expected["xhp_min_clamp_mv"], abs=1.0)
+    assert fig["zin_500k_deg"] == pytest.approx(expected["zin_500k_deg"], abs=0.05)
+    assert fig["psr_500k_ua_v"] == pytest.approx(expected["psr_500k_ua_v"], rel=2e-3)
+    assert fig["pole_mhz"] == pytest.approx(expected["pole_mhz"], rel=5e-3)
+    assert fig["loop_ugf_mhz"] == pytest.approx(expected["loop_ugf_mhz"], rel=0.01)
+    assert fig["loop_pm_deg"] == pytest.approx(expected["loop_pm_deg"], abs=0.5)
+    assert fig["vn_nv"] == pytest.approx(expected["vn_nv"], rel=0.01)
+    assert fig["sat_margin_mv"] == pytest.approx(expected["sat_margin_mv"], abs=0.05)
+    assert re.search(r"^least margin: (.*\S)\s*$", out, re.M).group(1) == expected["least"]
+    # the transient's figures, to a 5 ns sample
+    assert fig["release_us"] == pytest.approx(expected["release_us"], abs=0.006)
+    assert fig["ib_release_pct"] == pytest.approx(expected["ib_release_pct"], abs=0.3)
+    assert fig["c1b_wake_us"] == pytest.approx(expected["c1b_wake_us"], abs=0.01)
+    assert fig["wake_hp_min_ua"] == pytest.approx(expected["wake_hp_min_ua"], abs=0.02)
+    assert fig["err_2f0_mv"] == pytest.approx(expected["err_2f0_mv"], rel=0.01)
+    assert fig["c1_h1_ua"] == pytest.approx(expected["c1_h1_ua"], rel=5e-3)
+    assert fig["sense_min_ua"] == pytest.approx(expected["sense_min_ua"], abs=0.05)
+
+
+def test_hpsum_hold_never_released():
+    # the hold stays past the run: no release, and C1B never reaches its level
+    fig, out, rc = run_bench("blocks/hpsum_dc.sp", "hpsum_sense.sp", dict(HPSUM_FIRST, thold=1e-3))
+    assert fig["release_us"] == 999
+    assert fig["c1b_wake_us"] == 999
+    assert fig["wake_hp_min_ua"] == -999
+
+
+def test_hpsum_positive_loop_has_no_margin():
+    fig, out, rc = run_bench("blocks/hpsum_dc.sp", "hpsum_sense.sp", dict(HPSUM_FIRST, a0=-100))
+    assert fig["loop_pm_deg"] == -999
 
 
 # ---- ota5_ac, ota3_ac: DC residues, gm, gain ratios, lags, Rout, margin, supply, power-down ----
@@ -387,7 +488,7 @@ def test_ota3_known_outputs(params):
 
 MISSING_OUTPUT = [
     ("blocks/split_dc.sp", "split_copies.sp", "IN OUT1 OUT2 IB", "IN OUT1 IB", SPLIT_FIRST),
-    ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "VSS XHP HP VREF", "VSS XHP VREF", HPSUM_FIRST),
+    ("blocks/hpsum_dc.sp", "hpsum_sense.sp", "C1B X1 HP VREF", "C1B X1 VREF", HPSUM_FIRST),
     ("blocks/ota5_ac.sp", "ota5_vccs.sp", "O_BP O_HP IB", "O_BP IB", OTA5_A),
     ("blocks/ota3_ac.sp", "ota3_vccs.sp", "O_FB O_LP O_HP", "O_FB O_HP", OTA3_A),
 ]
@@ -405,14 +506,14 @@ def test_missing_output_fails(bench, case, old, new, params):
 
 MISSING_READ = [
     ("blocks/split_dc.sp", "split_copies.sp", "xmo2c d11", "xmo2x d11", SPLIT_FIRST, "xmo2c"),
-    ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "xmpcg1 dcg", "xmpcgx dcg", HPSUM_FIRST, "xmpcg1"),
+    ("blocks/hpsum_dc.sp", "hpsum_sense.sp", "xmcg d15", "xmcgx d15", HPSUM_FIRST, "xmcg"),
     ("blocks/ota5_ac.sp", "ota5_vccs.sp", "xmnbp d28", "xmnbx d28", OTA5_A, "xmnbp"),
     ("blocks/ota3_ac.sp", "ota3_vccs.sp", "vcp_hold vcpa", "vcp_hold vcpx", OTA3_A, "vcpa"),
 ]
 
 
 @pytest.mark.parametrize("bench, case, old, new, params, missing", MISSING_READ,
-                         ids=["split without XMO2C", "hpsum without MPCG1", "ota5 without XMNBP",
+                         ids=["split without XMO2C", "hpsum without MCG", "ota5 without XMNBP",
                               "ota3 without node VCPA"])
 def test_missing_device_or_node_fails(bench, case, old, new, params, missing):
     # a device (the last that a margin reads) or a node that the bench reads is gone: the run
