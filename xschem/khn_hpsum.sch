@@ -289,15 +289,19 @@ T {tail, four
 units: 2 uA} 1745 75 0 0 0.12 0.12 {}
 T {pair 20u/1u, own
 n-well on TAIL; gm 19
-uS, 50 nV/rtHz} 1370 340 0 0 0.12 0.12 {}
+uS, 42 to 53 nV/rtHz
+at 1 MHz} 1370 340 0 0 0.12 0.12 {}
 T {as MP1; C1B
 input} 1845 330 0 0 0.12 0.12 {}
 T {mirror 1u/2u:
-pole above 50
-MHz} 1400 720 0 0 0.12 0.12 {}
+short for the
+margin, long for
+flicker} 1400 720 0 0 0.12 0.12 {}
 T {as MN1} 1845 675 0 0 0.12 0.12 {}
-T {0.3 pF: unity gain
-near 11 MHz} 1965 640 0 0 0.12 0.12 {}
+T {0.3 pF: loop
+crossover 8 to 11
+MHz, 69 deg or
+more} 1965 640 0 0 0.12 0.12 {}
 T {40u/0.5u, own
 n-well on C1B; gm
 130 uS at 8 uA} 2260 275 0 0 0.12 0.12 {}

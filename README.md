@@ -33,7 +33,8 @@ results and curves.
 |---|---|---|
 | khn_biquad | spice/khn_biquad.spice | top level: VDD VSS EN TRIM2 TRIM1 TRIM0 IN LP BP HP |
 | khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 55 631 µm² (the area row of signoff/khn_core.toml, CI on commit 4a5461e) |
-| khn_split, khn_ota5, khn_ota3, khn_bias, khn_hpsum | xschem/CELL.sch | leaf cells; each is generated from its device table in tools/schgen/CELL.py, which carries the reason for every size |
+| khn_split, khn_ota5, khn_ota3, khn_bias | xschem/CELL.sch | leaf cells; each is generated from its device table in tools/schgen/CELL.py, which carries the reason for every size |
+| khn_hpsum | xschem/khn_hpsum.sch | leaf cell drawn in xschem with its topology in wires and the reason for each size beside its device |
 
 `make netlists` renders the schematics and prints each cell's device count: 373 instances in all,
 khn_ota5 46 MOS (228 fingers), khn_ota3 66 MOS (129 fingers).
@@ -46,7 +47,7 @@ passives, supply and temperature: doc/crossings.md.
 
 | View | Where |
 |---|---|
-| Schematics | xschem/*.sch, typed out by tools/schgen/CELL.py from each cell's device table |
+| Schematics | xschem/*.sch: khn_hpsum drawn, the others typed out by tools/schgen/CELL.py from each cell's device table |
 | SPICE | build/netlists/ (`make netlists`, from the schematics); spice/khn_core.spice and spice/khn_biquad.spice, hand-written |
 | Layout script | layout/khn_core.tcl (`make layout`), the drawn core; layout/rules.py, the project's own LU.b and wide-line check |
 | Model | model/: the KHN loop's nodal equations on its blocks' responses, with the paper's error terms; the model bench and the HP rejection statistics |

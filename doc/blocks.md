@@ -46,7 +46,38 @@ design target at the typical corner (tt, 3.3 V, 27 °C) unless it says otherwise
 | khn_ota5 | VDD VSS INP INN O_INT O_FB O_BP O_HP IB PD PDB | Diode-loaded NMOS differential pair, cascoded output mirrors. gm 9.88 µS at tt (ota5_ac, `make blocks` on commit 21a00f4): its tail is 0.88 of khn_ota3's, so f0 sits on the centre of the crossings while gm2/C2 sets BP(5k). O_INT +, gain b12 = 1. O_FB −, O_HP −, gain b11 = b14 = 1 + Q·φ (φ the loop's excess phase at f0; the two outputs equal). O_BP +, b13 = 1, plus 1.2 times a diode's current, ≈ 2.1 µA at tt, sourced for the load (≥ 1.3 µA at slow). Rout ≥ 400 MΩ at O_INT. Budget 16 µA. |
 | khn_ota3 | VDD VSS INP INN O_FB O_LP O_HP IB PD PDB | As khn_ota5, three outputs. O_FB − (b21), O_HP − (b23): the matched pair, interleaved common-centroid unit devices with dummies on the P and N sides, σ(b23 − b21) ≤ 0.19 %. O_LP +, b22 = 1, plus ≈ 4.4 µA DC sourced for the load (≥ 2.4 µA at slow). Budget 30 µA. |
 | khn_bias | VDD VSS EN TRIM2 TRIM1 TRIM0 VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB | Cascoded beta multiplier on rppd (gm ∝ 1/R), start-up, power-down, 3-bit trim of R (code 100 = untrimmed design), VREF from a divider of 66 equal rppd units (1 µA), HV inverters for EN → PD/PDB. Bias up within 5 µs of EN. Budget 8 µA, of which 7 µA its own beside the four outputs. Disabled: no DC path. |
-| khn_hpsum | VDD VSS XHP HP VREF IB PD PDB | PMOS DC source into XHP (3.4 µA at tt, ≥ 2.4 µA at the lowest bias, against a peak signal of 2.07 µA) and a PMOS common gate that holds XHP within ±30 mV of VREF through a replica, passing DC + signal to HP; a clamp keeps XHP from collapsing. Budget 4.5 µA. |
+| khn_hpsum | VDD VSS C1B X1 HP VREF IB PD PDB LBA LBB | The sense stage under C1, whose plates are X1 and C1B. A PMOS common gate (own n-well on C1B) holds C1B at VREF, its gate driven by an amplifier (PMOS pair on VREF and C1B) from LBA; the parent joins LBA to LBB, where the stability bench breaks the loop. The current that C1 pushes into C1B flows through the common gate into HP on top of a cascoded DC of four times IB (8 µA at IB 2 µA, 5.6 µA at 1.4 µA): HP sources I_DC + i(C1). VREF drives gates only. X1, C1B and the common gate's gate are held at VSS while PD is high and after it falls, until the cell's own bias (IB and VREF, through its PBIAS branch) has charged its ready node. Budget 15 µA with IB. |
+
+## khn_hpsum on its bench
+
+hpsum_dc feeds the cell from khn_bias at each corner and drives C1 (6.6 pF) from an X1 node with
+0.1 pF, with 0.3 pF more on C1B for C1's bottom plate and wiring. The figures below are from
+`signoff sim signoff/khn_biquad.toml hpsum_dc --corner tt,slow,fast --samples 0 -j 2` and, for ss
+at 85 °C and 3.0 V with typical passives, `signoff sim signoff/crossings.toml hpsum_dc --corner
+ss_typical_hot --samples 0`, both on commit 91643a9, from the schematic.
+
+| Figure | tt | slow | fast | ss, 85 °C, 3.0 V |
+|---|---|---|---|---|
+| IB from khn_bias (µA), VREF (V) | 2.00, 1.549 | 1.53, 1.409 | 2.66, 1.690 | 2.39, 1.408 |
+| C1B − VREF (mV) | −0.54 | 0.86 | −1.80 | 0.32 |
+| HP DC (µA) | 7.98 | 6.07 | 10.63 | 9.47 |
+| \|Zin\| at 500 kHz (Ω), its phase (°) | 457, 97.9 | 551, 93.1 | 338, 106.5 | 485, 96.4 |
+| Gain C1B → HP at 5 kHz, −3 dB pole (MHz) | 0.9994, 49.7 | 0.9993, 47.6 | 0.9995, 53.7 | 0.9992, 48.8 |
+| Regulation loop: phase margin (°), crossover (MHz) | 71.4, 9.18 | 72.9, 8.14 | 69.2, 10.98 | 71.7, 8.81 |
+| C1B at 1 MHz for 2.2 µA peak of C1 current at 500 kHz (mV) | 0.108 | 0.169 | 0.061 | 0.094 |
+| Least HP current in a 5 µA peak burst (µA) | 2.97 | 1.05 | 5.64 | 4.47 |
+| HP current per volt of VDD ripple at 1 kHz, 500 kHz, 2 MHz (µA/V) | 0.004, 0.010, 0.021 | 0.004, 0.010, 0.021 | 0.006, 0.011, 0.021 | 0.007, 0.011, 0.023 |
+| Noise at C1B at 1 MHz, VREF held quiet (nV/√Hz) | 47.0 | 41.7 | 49.4 | 52.9 |
+| Least Vds − Vdsat over IB 1.4 to 2.9 µA and VREF 1.4 to 1.7 V (mV) | 249 | 197 | 306 | 164 |
+| Supply with IB (µA), disabled (nA) | 13.50, 0.003 | 10.28, 0.0003 | 17.99, 0.22 | 16.04, 0.009 |
+| Release after PD falls (µs), C1B within ±1 % after PD falls (µs) | 2.11, 4.38 | 3.20, 4.98 | 1.38, 3.72 | 2.22, 4.42 |
+
+The least margin is always the PBIAS sink (MNP) at IB 2.9 µA with VREF at 1.4 V. The phase of
+Zin is inductive with a small negative real part (−63 Ω at tt, −96 Ω at fast): in series with C1
+(48 kΩ at 500 kHz) it makes C1 look about 1 % larger and leaves its phase within 0.12°. After the
+release the least HP current, once HP has reached 90 % of its level, is 7.18 µA at tt and
+5.47 µA at slow, so the common gate does not cut off. In power-down C1B and X1 sit within 1 µV of
+VSS.
 
 ## Loads and sources that the benches use
 

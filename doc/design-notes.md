@@ -112,6 +112,62 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
 
 ## khn_hpsum
 
+The sense stage under C1 (a regulated PMOS common gate on C1B). Figures in these notes come
+from development runs outside the project (scratch decks of the cell with khn_bias at tt) unless
+they name a run of hpsum_dc.
+
+- **0.96 µA/V of HP current per volt of VDD ripple at 2 MHz.** Symptom: the first cut read
+  0.21 µA/V at 500 kHz and 0.96 µA/V at 2 MHz, rising with frequency, against 0.2 µA/V for the
+  whole circuit. Cause: the DC source's gate PBIAS lagged VDD by a few mV per volt. PBIAS is a
+  diode-connected node, and VSS-side capacitance on it (the sink cascode's drain, the tail's and
+  the ready copy's gate-drain capacitance, a few fF) draws s·C·v through the diode's 1/gm. The
+  16:1 ratio of the DC source to its diode multiplies that current. Fix: the tail, the cascode
+  bias and the ready copy moved to a second diode branch (PTAIL, PCASC), the sink cascode to
+  0.5u/0.5u, and the DC source's gate behind a 0.5 MHz low-pass (RF, CF to VDD): 0.021 µA/V at
+  tt, slow and fast (hpsum_dc; doc/blocks.md, khn_hpsum on its bench).
+- **A filter that made the ripple worse.** Symptom: 3.4 µA/V at 500 kHz with the low-pass in
+  place. Cause: its resistor was a long PMOS with the gate on VSS, and that gate capacitance
+  (about 0.25 pF) tied the filtered node to VSS. Fix: an rppd resistor with its body on an n-well
+  at VDD, and the MIM plate of CF on VDD.
+- **The ripple path through PDB.** Symptom: 25 nA/V at 2 MHz with khn_bias on the bench's
+  separate supply, 18 nA/V with PDB riding on the cell's VDD. Cause: the PMOS power-down switches
+  couple their gate (PDB) into the bias nodes; on a quiet bench supply PDB stood still while VDD
+  moved. In the chip PDB is an inverter output on VDD. Fix: the bench drives PDB as khn_bias's
+  level plus the ripple of the cell's VDD (EPDB).
+- **Hold released before the DC source was up.** Symptom: C1B rose to 1.94 V, 0.4 V above VREF,
+  after a release 0.8 µs after EN at tt, and the common gate carried no current until then.
+  Cause: the ready copy hung on the tail's diode, which needs only IB, while the PBIAS branch's
+  sink cascode sits on VREF, which was still at 0.78 V. Fix: the ready copy on PBIAS, so that the
+  release waits for IB, VREF and the DC source. C1B now rises after the release without
+  overshoot (hpsum_dc; doc/blocks.md, khn_hpsum on its bench).
+- **Cascode of the DC source near triode.** Symptom: MPSC kept 76 mV of Vds − Vdsat at slow with
+  IB 2.9 µA and VREF 1.7 V, while MPS kept 720 mV. Cause: the stacked diode that sets PCASC
+  (1u/1u) dropped too much. Fix: MPCS 4u/0.5u: MPS and MPSC each keep over 200 mV over that sweep.
+- **100 kHz noise of 83 to 92 nV/√Hz.** Symptom: with a 1u/1u mirror load the input-referred
+  noise rose at 100 kHz (53 nV/√Hz at 1 MHz). Cause: flicker noise of the small mirror. Fix: the
+  mirror at 1u/2u: 57 nV/√Hz at 100 kHz and 47 at 1 MHz at tt with VREF held quiet; the
+  compensation capacitor grew from 12 to 14 µm to keep the margin above 63° at fast with 0.5 pF
+  on C1B. The reference is not in these figures: khn_bias's divider VREF (about 116 nV/√Hz below
+  its 190 kHz pole) appears on C1B one to one, so the VREF that replaces it must be quieter.
+- **A 2f0 figure that took in the burst.** Symptom: the 1 MHz component of C1B and the C1
+  current read 18 % high. Cause: ten periods of 500 kHz are 20 µs, and the window from 30 µs ran
+  into the 5 µA burst at 40 µs. Fix: five periods, 26 to 36 µs, inside the 2.2 µA tone.
+- **A noise figure that read -1.** Symptom: vn_nv = -1 in the whole bench, correct in a deck with
+  the noise run alone. Cause: ngspice numbers plots across the run (noise4 here), so
+  `setplot noise1` failed silently and the interpolation found no frequencies. Fix: `setplot
+  previous` after the noise run, and the Tian plots named from `$curplot`.
+- **A stand-in device that ignored its selection.** Symptom: the least-margin test's worst-last
+  case read 496 mV where its selected device sat at 0.23 V. Cause: in an ngspice B-source,
+  `sat_device == 15` did not compare as written. Fix: `abs(sat_device - 15) < 0.5`.
+- **A bench title that failed every test.** Symptom: each hpsum_dc test failed though every
+  figure matched. Cause: the title named the "2f0 error", and ngspice echoes the title, which the
+  tests read as an error. Fix: the title says "C1B at 2f0".
+
+### The XHP summing stage (replaced)
+
+The notes below describe the stage that held XHP at VREF by a replica-biased common gate, before
+HP was taken from C1's own current.
+
 - **XHP 109 mV above VREF.** Cause: the replica sink was in triode (body effect raises the PMOS
   threshold to ≈ 1.1 V). Fix: replica sink 4u/8u; offset 10 mV (hpsum_dc, tt).
 - **3.3 µA drawn while disabled.** Symptom: idd_off 3330 nA at tt (supply bench). Cause: the
