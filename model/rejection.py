@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """HP rejection statistics
 
-1000 fixed-seed draws of HP(5k) at tt from the model, with the sigma of each mirror ratio taken
+1000 fixed-seed draws of HP(5k) at tt from the model, with the spread of each block gain taken
 from the block mismatch runs, beside the 30 transistor samples of the ac bench.
 
-The ratios that set HP(5k) (the paper's section IV.B, eq. 10, with the splitter's two copies):
-  a2/a1    splitter copies        split_dc   split_mismatch_pct
-  b23/b21  OTA3's HP against FB   ota3_ac    b23_b21_pct
-  b14/b11  OTA5's HP against FB   ota5_ac    b14_b11_pct
-Each draw scales a2, b23 and b14 of the nominal model by (1 + e), e normal with the runs' sigma
-about zero. `make statistics` runs the simulations and this script; it writes
+HP is C1's own current, so no mirror ratio leaks the input into it; the gains that still move
+HP(5k) scale it or move f0:
+  khp   khn_hpsum's gain from C1B to HP      hpsum_dc   gain_5k
+  y21   OTA5's gm into X2 (gm1)              ota5_ac    gm_int_us
+  y12   OTA3's feedback gm into X1 (b21*gm2) ota3_ac    gm_fb_us
+Each draw scales those responses of the nominal model by (1 + e), e normal about zero with the
+runs' relative sigma. `make statistics` runs the simulations and this script; it writes
 build/statistics/model_draws.csv, build/statistics/transistors.csv and doc/statistics.md.
 
     python3 model/rejection.py build/statistics
@@ -22,7 +23,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
@@ -31,8 +31,8 @@ import khn  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 1000
 SEED = 20261225
-RATIOS = {'a2': ('split_dc', 'split_mismatch_pct'), 'y23': ('ota3_ac', 'b23_b21_pct'),
-          'y14': ('ota5_ac', 'b14_b11_pct')}
+RATIOS = {'khp': ('hpsum_dc', 'gain_5k'), 'y21': ('ota5_ac', 'gm_int_us'),
+          'y12': ('ota3_ac', 'gm_fb_us')}
 FIGURE = re.compile(r'^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$', re.I)
 
 
@@ -91,11 +91,6 @@ def summary(hp_db):
             'rms_leak': float(np.sqrt(np.mean(10 ** (hp_db / 10))))}
 
 
-def normal_share_above(level_db, sigma):
-    """Share of |N(0, sigma)| above a level: the leakage as one normal error."""
-    return float(2 * stats.norm.sf(10 ** (level_db / 20) / sigma))
-
-
 def commit():
     head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', '.', ':(exclude)doc'],
@@ -113,8 +108,9 @@ def main(argv):
         sigmas = {}
         for name, (bench, figure) in RATIOS.items():
             values = sample_figures(runs, bench, figure)
-            sigmas[name] = float(np.std(values, ddof=1)) / 100
-            print(f'statistics: sigma of {figure} over {len(values)} samples: {100 * sigmas[name]:.4f} %', flush=True)
+            sigmas[name] = float(np.std(values, ddof=1) / abs(np.mean(values)))
+            print(f'statistics: relative sigma of {figure} over {len(values)} samples: '
+                  f'{100 * sigmas[name]:.4f} %', flush=True)
         transistors = sample_figures(runs, 'ac', 'hp_5k_db')
         folder = out / 'model' / 'spec' / 'model' / 'tt' / 'blocks'
         nominal = khn.Biquad(**blocks.responses(folder))
@@ -133,16 +129,15 @@ def main(argv):
         w.writerow(['hp_5k_db'])
         w.writerows([[f'{v:.4f}'] for v in transistors])
     m, t = summary(model_db), summary(transistors)
-    sigma_total = float(np.hypot(sigmas['a2'], sigmas['y23']))
     lines = [
         '# khn_biquad HP rejection statistics', '',
         f'Written by `make statistics` (model/rejection.py) on commit {commit()}, '
-        f'{datetime.date.today().isoformat()}, at tt. The mirror ratios\' sigma come from 30 fixed-seed '
-        'mismatch samples of the block benches on the schematics (split_dc, ota3_ac, ota5_ac); the '
-        f'model draws {DRAWS} sets of them (seed {SEED}) on its nominal blocks (the model bench at tt, '
-        'khn_core extracted); the transistor column is the ac bench on the same 30 samples, khn_core '
-        'extracted.', '',
-        '| Ratio | Block figure | sigma (%) |', '|---|---|---|']
+        f'{datetime.date.today().isoformat()}, at tt. The block gains\' relative sigma come from 30 '
+        'fixed-seed mismatch samples of the block benches on the schematics (hpsum_dc, ota5_ac, '
+        f'ota3_ac); the model draws {DRAWS} sets of them (seed {SEED}) on its nominal blocks (the '
+        'model bench at tt, khn_core extracted); the transistor column is the ac bench on the same '
+        '30 samples, khn_core extracted.', '',
+        '| Gain | Block figure | relative sigma (%) |', '|---|---|---|']
     for name, (bench, figure) in RATIOS.items():
         lines.append(f'| {name} | {bench} {figure} | {100 * sigmas[name]:.4f} |')
     lines += ['', '| HP(5k) | Model, 1000 draws | Transistors, 30 samples |', '|---|---|---|',
@@ -150,13 +145,9 @@ def main(argv):
               f"| 99th percentile | {m['p99_db']:.2f} dB | {t['p99_db']:.2f} dB |",
               f"| share above -40 dB | {100 * m['above_40']:.1f} % | {100 * t['above_40']:.1f} % |",
               f"| share above -50 dB | {100 * m['above_50']:.1f} % | {100 * t['above_50']:.1f} % |",
-              f"| rms HP leakage | {m['rms_leak']:.3g} | {t['rms_leak']:.3g} |", '',
-              f'As one normal error of sigma {100 * sigma_total:.3f} % (a2/a1 and b23/b21 together; b14/b11 '
-              f'reaches HP only at the BP level, 46 dB lower), the '
-              f'leakage would exceed -40 dB in {100 * normal_share_above(-40, sigma_total):.2f} % and '
-              f'-50 dB in {100 * normal_share_above(-50, sigma_total):.1f} % of parts.', '']
+              f"| rms HP at 5 kHz | {m['rms_leak']:.3g} | {t['rms_leak']:.3g} |", '']
     (ROOT / 'doc' / 'statistics.md').write_text('\n'.join(lines))
-    print('\n'.join(lines[8:]))
+    print('\n'.join(lines[6:]))
     print('statistics: wrote doc/statistics.md')
     return 0
 

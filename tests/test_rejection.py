@@ -25,12 +25,6 @@ def test_summary_of_nothing_fails():
         hpstats.summary([-50.0, float('nan')])
 
 
-def test_normal_share_known():
-    # |N(0, 1 %)| beyond 1 % (-40 dB) is 31.7 % of parts; beyond 2 % (-34 dB) 4.6 %
-    assert hpstats.normal_share_above(-40, 0.01) == pytest.approx(0.3173, abs=1e-3)
-    assert hpstats.normal_share_above(20 * np.log10(0.02), 0.01) == pytest.approx(0.0455, abs=1e-3)
-
-
 def test_draws_follow_the_sigma():
     # 1 % sigma on the sense gain khp scales HP(5k) by 1 +- 1 %: about +-0.09 dB about -80 dB
     hp, errors = hpstats.draw_hp(ideal(), {'khp': 0.01}, draws=400)
