@@ -66,6 +66,14 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   signoff's one-line summary of each run, which shortens a long list ('and 12 more'). Fix: it
   reads every 'name = number' line of the run's own log.
 
+- **A loop name compared as a vector.** Symptom: the stb bench with both loops stopped with
+  "vector split is not available". Cause: ngspice's `if $loop eq 'split'` compares vectors, not
+  words. Fix: the loops' ports and sources are indexed lists, taken by the loop's number.
+- **Device names cut to 21 characters.** Symptom: the first saturation scan found 210 devices
+  in a circuit of about 600; inner devices shared one name. Cause: ngspice's `show` prints each
+  device name in a fixed column. Fix: tools/margins.py builds each device's full name from the
+  netlist's hierarchy and reads vds, vdss, vgs and ids one device at a time.
+
 ## Model
 
 - **The core's block run read gm 16 % low.** Symptom: gm1 8.36 µS and gm2 9.56 µS in the model's
@@ -279,6 +287,27 @@ samples unless they say 100.
   4.5 mV·µm). Fix: N units 2u/16u (the width draw halved) and P units 3u/5u: 0.184 % (100 samples),
   at a cost of about 3° of lag on O_FB, which b11 absorbs.
 
+The notes below are from the change to HP from C1's own current. Figures are `signoff sim` runs
+of the margins bench on the schematics at tt, slow, fast and ss, typical passives, 85 °C, 3.0 V
+(`signoff/crossings.toml`, corner ss_typical_hot), and of core_ac on the extracted core.
+
+- **OTA tails in triode at ss, 85 °C, 3.0 V.** Symptom: both tails at −14 mV of Vds − Vdsat
+  (margins bench; the review's runs read 27 mV). Cause: the tail, two fingers of the 2u/5u IB
+  diode, needed 0.34 V of Vdsat, while VREF less the pair's Vgs left it 0.33 V. Fix: the IB
+  diode, the tails and the IB-fed sinks four times wider (8u/5u): every OTA device keeps at least
+  100 mV at all four corners.
+- **OTA5's N(A) mirror at 60 mV of margin.** Symptom: MNFB 62 mV at ss, 85 °C, 3.0 V and MNA
+  92 mV at tt; after a longer VCN diode, the N(B) diode cascode MNBC fell to 49 mV at fast.
+  Cause: one VCN sets both the mirrors' Vds and their cascodes' Vds, and the 17-finger O_FB copy
+  ran its 2-finger cascode at 1.7 times the diode cascode's density. Fix: VCN kept, the N(A) diode
+  cascode 3 fingers and O_FB's cascode scaled with the copy (5), the N(B) cascodes one finger (a
+  higher Vgs leaves more of NB's level to MNBC); VCP's diode 0.5u/7u and OTA3's VCPB diode
+  0.5u/12u for the PMOS diode cascodes at fast.
+- **Q 1.80 after O_HP and OUT2 left.** Symptom: core_ac read Q 1.80 at all three corners with
+  b11 = 1.65. Cause: without the O_HP copies the NA and NB gate nets carry half the capacitance,
+  so the loop's excess phase that b11 cancels fell. Fix: OTA5's feedback mirrors 15 P and 16 N
+  fingers (b11 = 1.55): Q 1.96, 1.94 and 1.96 on the core alone at tt, slow and fast.
+
 ## Whole circuit
 
 - **f0 467 kHz and BP(5k) −45.38 dB at first integration.** Cause: the cap_cmim units
@@ -340,3 +369,7 @@ circuit with the core extracted.
   OTA5's mirror nets adds lag in the integrator loop. Fix: OTA5's feedback and HP mirrors 16 P and
   17 N fingers (b11 centred again): Q 1.956 at tt, 1.870 at slow, 2.055 at fast (ac on the
   extracted core).
+- **VDD shorted to X1 after the supply cuts were doubled.** Symptom: LVS "the ports VDD and X1
+  are shorted". Cause: the Metal3 pad of the 2 × 2 Via3 cuts, drawn just above each rail, reached
+  the last track of the row above, which is X1's. Fix: the pad lies just below the rail, between
+  it and its own row's devices.
