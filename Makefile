@@ -92,7 +92,7 @@ crossings: netlists layout
 .PHONY: statistics
 statistics: netlists layout
 	rm -rf build/statistics
-	signoff sim signoff/khn_biquad.toml split_dc ota3_ac ota5_ac ac --corner tt --samples 30 --out build/statistics/runs -j $(JOBS)
+	signoff sim signoff/khn_biquad.toml hpsum_dc ota3_ac ota5_ac ac --corner tt --samples 30 --out build/statistics/runs -j $(JOBS)
 	signoff sim signoff/khn_biquad.toml model --corner tt --samples 0 --out build/statistics/model
 	python3 model/rejection.py build/statistics
 
