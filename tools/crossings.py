@@ -10,7 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = 'signoff/crossings.toml'
 OUT = 'build/crossings'
 DOC = ROOT / 'doc' / 'crossings.md'
-BENCHES = ['ac', 'model', 'bias_dc', 'split_dc', 'hpsum_dc', 'ota5_ac', 'ota3_ac']
+BENCHES = ['ac', 'stb', 'psrr', 'margins', 'model', 'bias_dc', 'split_dc', 'hpsum_dc', 'ota5_ac', 'ota3_ac']
+# 30 fixed-seed mismatch samples of the ac bench at the hottest low-supply and the coldest
+# high-supply crossing, typical passives
+MISMATCH = ['ss_typical_hot', 'ff_typical_cold']
+SAMPLES = 30
+SAMPLED = ['hp_5k_db', 'bp_q', 'bp_5k_db', 'bp_f0_khz']
 RESULT = re.compile(r'^(\w+) (\w+): (.*)$')
 FIGURE = re.compile(r'(\w+)=([^,\s]+)')
 
@@ -42,9 +47,31 @@ def run(jobs):
 LOGGED = re.compile(r'^\s*([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$', re.I)
 
 
-def logged(bench, corner):
+def run_mismatch(jobs):
+    """The ac bench's mismatch samples at the MISMATCH crossings: {corner: {figure: [values]}}."""
+    cmd = ['signoff', 'sim', CONFIG, 'ac', '--corner', ','.join(MISMATCH), '--samples', str(SAMPLES),
+           '--out', OUT + '/mismatch', '-j', str(jobs)]
+    print('running:', ' '.join(cmd), flush=True)
+    subprocess.run(cmd, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    found = {}
+    for corner in MISMATCH:
+        values = {name: [] for name in SAMPLED}
+        missing = 0
+        for k in range(1, SAMPLES + 1):
+            figures = logged('ac', f'{corner}_sample_{k}', OUT + '/mismatch')
+            if not all(name in figures for name in SAMPLED):
+                missing += 1
+                continue
+            for name in SAMPLED:
+                values[name].append(float(figures[name]))
+        found[corner] = (values, missing)
+        print('  mismatch  %-15s %d of %d samples' % (corner, SAMPLES - missing, SAMPLES), flush=True)
+    return found
+
+
+def logged(bench, corner, out=OUT):
     """Every 'name = number' line of a run's log (a deck's run.log or a command's command.log)."""
-    folder = ROOT / OUT / 'spec' / bench / corner
+    folder = ROOT / out / 'spec' / bench / corner
     figures = {}
     for name in ('run.log', 'command.log'):
         log = folder / name
@@ -84,7 +111,7 @@ def cell(value, mark=''):
     return value
 
 
-def write(config, results, verdict):
+def write(config, results, verdict, mismatch):
     corners = config['corner']
     commit = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
@@ -123,6 +150,14 @@ def write(config, results, verdict):
         lines.append('Failed runs: ' + ', '.join('%s at %s' % f for f in sorted(failed)) + '.')
     else:
         lines.append('Every run reached its figures.')
+    lines += ['', '## Mismatch', '',
+              'The ac bench with %d fixed-seed mismatch samples at %s: each figure\'s least and greatest '
+              'value over the samples that ran.' % (SAMPLES, ' and '.join(MISMATCH)), '',
+              '| Crossing | Samples | ' + ' | '.join(SAMPLED) + ' |', '|---|---|' + '---|' * len(SAMPLED)]
+    for corner, (values, missing) in mismatch.items():
+        ran = SAMPLES - missing
+        spans = ['%.4g to %.4g' % (min(v), max(v)) if v else '—' for v in (values[n] for n in SAMPLED)]
+        lines.append('| %s | %d of %d | ' % (corner, ran, SAMPLES) + ' | '.join(spans) + ' |')
     for bench in BENCHES:
         names = []
         for c in corners:
@@ -154,7 +189,8 @@ def main():
     with open(ROOT / CONFIG, 'rb') as f:
         config = tomllib.load(f)
     results = run(jobs)
-    write(config, results, judged(config, results))
+    mismatch = run_mismatch(jobs)
+    write(config, results, judged(config, results), mismatch)
 
 
 if __name__ == '__main__':
