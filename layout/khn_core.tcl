@@ -28,7 +28,7 @@ set rows {
         {ota3 MPFBC 2 1 4 O_FB VCPB SPFB} {ota3 MPBC 2 1 4 DB VCPB SB}
         {ota3 MPFB 3 5 4 SPFB DB VDD} {ota3 MPB 3 5 4 SB DB VDD}
         {ota3 MX 12 4 1 NA VGX DB} {ota3 MSPDB 1 1 1 DB PDB VDD}
-        {ota3 MXR1 1 5 1 SXR SXR VDD} {ota3 MXR2 1.5 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD}
+        {ota3 MXR1 1 5 1 SXR SXR VDD} {ota3 MXR2 1.5 4 1 VGX VGX SXR} {ota3 MSPVGX 1 1 1 VGX PDB VDD} {ota3 MCX 4 10 2 VDD VGX VDD}
         {ota3 MVPB1 0.5 12 1 VCPB VCPB VDD} {ota3 MSPVCPB 1 1 1 VCPB PDB VDD}}}
     {pmos {
         {ota3 MPA 0.5 2.5 10 SA DA VDD} {ota3 MPAC 1 1 4 DA VCPA SA} {ota3 MSPDA 1 1 1 DA PDB VDD}
@@ -68,7 +68,8 @@ set rows {
         {ota5 MVN 0.5 16 1 VCN VCN VSS} {ota5 MSWVCN 1 1 1 VCN PD VSS}
         {ota3 MVN2 4 1 1 VCN VCN VCX} {ota3 MVN3 2 16 1 VCX VCX VSS} {ota3 MSWVCN 1 1 1 VCN PD VSS}}}
     {nmos {
-        {core MDUM1 6.7 14.4 2 VSS VSS VSS} {core XM2 6.7 14.4 2 VSS X2 VSS} {core MDUM2 6.7 14.4 2 VSS VSS VSS}}}
+        {core MDUM1 6.7 14.4 2 VSS VSS VSS} {core XM2 6.7 14.4 2 VSS X2 VSS} {core MDUM2 6.7 14.4 2 VSS VSS VSS}
+        {ota5 MCN 6.7 10 3 VSS VCN VSS} {ota3 MCN 6.7 10 3 VSS VCN VSS}}}
 }
 # MIM row, left to right: a = C1 unit (top plate X1, bottom plate C1B), b = C2 unit (top plate
 # X2, bottom plate VSS), d = dummy (both plates on VSS). Units are 23.5 um squares; a dummy is
@@ -80,7 +81,7 @@ set cap_l 23.5
 set cap_w {a 23.5 b 23.5 d 6}
 set ports {VDD VSS X1 C1B LP BP VREF IB5 IB3 PD PDB}
 set labels {X2}
-set quiet {X1 X2 VREF}     ;# integrator nodes and VREF: own tracks at the channel's foot, a pitch apart
+set quiet {X1 X2 VREF IB5 IB3} ;# integrator nodes, VREF and the OTA bias inputs: own tracks at the channel's foot, a pitch apart
 
 # ---- Rules and pitches (um) ----
 # Device geometry follows the kit generator's own rule values.
@@ -94,6 +95,7 @@ set rail_h 1.2             ;# rail height (Metal1 and Metal2)
 set track_w 0.3
 set track_p 0.8
 set chan_gap 0.6           ;# device bottom to first track, last track to next rail
+set quiet_gap 2.0          ;# last track to next VDD rail or ring where that track is a quiet net
 set spine_w 0.3
 set supply_w 2.0           ;# VDD and VSS spines
 set vref_gap 2.4           ;# VREF spine to its neighbours, edge to edge (BP and LP run beside it)
@@ -103,6 +105,7 @@ set ring_w 0.6             ;# ring Metal1 width; its diffusion is 0.4 (ThickGate
 set well_over 0.7          ;# n-well beyond the n+ ring diffusion
 set pring_gap 2.0          ;# n+ ring to p+ ring
 set margin 1.5             ;# ring to rows and spines
+set well_clear 3.0         ;# spines kept this far out of the n-well, so that no signal spine runs over VDD's well
 # cap_cmim generator: top plate 0.2 inside the MIM, bottom plate 0.6 outside it.
 set cap_top_in 0.2
 set cap_bot_out 0.6
@@ -181,6 +184,10 @@ foreach row $rows {
     }
     lappend row_y [list $kind $rail_net $yr $x]
     set y [expr {$ty + $track_p - $track_w / 2 - $chan_gap}]
+    # in the n-well a quiet net at the channel's foot keeps its distance from the next VDD rail
+    if {$kind eq "pmos" && [llength $nets] && [lindex [dict keys [dict get $tracks $ri]] end] in $quiet} {
+        set y [expr {$y - $quiet_gap + $chan_gap}]
+    }
     if {$kind eq "pmos" && [lindex $rows [expr {$ri + 1}] 0] ne "pmos"} {
         set nwell_bottom $y
         set y [expr {$y - 2 * $ring_w - $pring_gap - 2 * $margin}]
@@ -199,7 +206,7 @@ foreach n [concat $ports $labels [lsort [dict keys $uses]]] {
     if {$n in $spine_nets} continue
     if {$n in $ports || $n in $labels || [llength [dict get $uses $n]] > 1} { lappend spine_nets $n }
 }
-set sx [expr {-$margin}]
+set sx [expr {-$margin - $well_clear}]
 set prev ""
 foreach n [lreverse $spine_nets] {
     set w [expr {$n in {VDD VSS} ? $supply_w : $spine_w}]
@@ -217,6 +224,7 @@ load khn_core
 catch {cellname delete (UNNAMED)}
 box values 0 0 0 0
 puts "khn_core: [llength $placed] devices in [llength $rows] rows, [llength $spine_nets] spines"
+puts "khn_core: spines from the rows outward [lreverse $spine_nets]"
 
 # Devices from the kit's generators
 foreach p $placed {
@@ -238,8 +246,9 @@ foreach r $row_y {
     rect via1 [expr {$ring_in + 0.5}] [expr {$yr - $h + 0.1}] [expr {$ring_out - 0.5}] [expr {$yr - $h + 0.3}]
     set sd [expr {$kind eq "pmos" ? "hvnsd" : "hvpsd"}]
     set sc [expr {$kind eq "pmos" ? "hvnsc" : "hvpsc"}]
-    rect $sd [expr {$ring_in + 1.0}] $yr [expr {$ring_out - 1.0}] [expr {$yr + 0.4}]
-    rect $sc [expr {$ring_in + 1.07}] [expr {$yr + 0.12}] [expr {$ring_out - 1.07}] [expr {$yr + 0.28}]
+    set tie_in [expr {$kind eq "pmos" ? -$margin : $ring_in}]
+    rect $sd [expr {$tie_in + 1.0}] $yr [expr {$ring_out - 1.0}] [expr {$yr + 0.4}]
+    rect $sc [expr {$tie_in + 1.07}] [expr {$yr + 0.12}] [expr {$ring_out - 1.07}] [expr {$yr + 0.28}]
 }
 
 # Risers, gate vias and tracks
@@ -301,14 +310,14 @@ proc ring {sd sc x1 y1 x2 y2} {
         rect $sc [expr {$a - 0.08}] [expr {$b - 0.08}] [expr {$c + 0.08}] [expr {$d + 0.08}]
     }
 }
-set nx1 [expr {$ring_in - $ring_w / 2}]
+set nx1 [expr {-$margin - $ring_w / 2}]
 set nx2 [expr {$ring_out + $ring_w / 2}]
 set ny1 [expr {$nwell_bottom - $margin}]
 set ny2 [expr {$ring_w / 2}]
 ring hvnsd hvnsc $nx1 $ny1 $nx2 $ny2
 rect nwell [expr {$nx1 - 0.2 - $well_over}] [expr {$ny1 - 0.2 - $well_over}] \
     [expr {$nx2 + 0.2 + $well_over}] [expr {$ny2 + 0.2 + $well_over}]
-set px1 [expr {$nx1 - $pring_gap - $ring_w}]
+set px1 [expr {$ring_in - $ring_w / 2 - $pring_gap - $ring_w}]
 set px2 [expr {$nx2 + $pring_gap + $ring_w}]
 set py1 $bottom_y
 set py2 [expr {$ny2 + $pring_gap + $ring_w}]

@@ -58,6 +58,7 @@ p('MX', 'NA', 'VGX', 'DB', '12u', '4u', 1, 'added DC: 3.5 uA out of DB into NA; 
 n('MXS', 'VGX', 'IB', 'VSS', '%gu' % KB, '10u', 1, 'replica sink 0.5 uA from IB')
 p('MXR1', 'SXR', 'SXR', 'VDD', '1u', '5u', 1, 'replica of a DB finger at its density (0.5 uA in 1u against 1.4 uA in 3u): SXR sits where the MX source sits')
 p('MXR2', 'VGX', 'VGX', 'SXR', '1.5u', '4u', 1, 'replica of MX at 1/8: MX carries about 3.5 uA')
+f('p', 'MCX', 'VDD', 'VGX', 'VDD', ('4u', '10u'), 2, 'VGX held to VDD, about 0.35 pF of PMOS gate: MX\'s Vsg must not move with VDD ripple, whose DC path through DB and NA cancels at O_FB only at low frequency (0.79 against 0.53 uA/V into X1 at 2 MHz on the extracted core)')
 f('p', 'MPB', 'SB', 'DB', 'VDD', MP, 4, 'B-side diode, 4 fingers at 1.4 uA')
 f('p', 'MPBC', 'DB', 'VCPB', 'SB', ('2u', '1u'), 4, 'cascode of the DB diode, 5.5 uA, on its own bias VCPB')
 f('p', 'MPFB', 'SPFB', 'DB', 'VDD', MP, 4, 'O_FB P copy: P(B) x1')
@@ -69,6 +70,7 @@ f('n', 'MNFBC', 'O_FB', 'VCN', 'TNFB', ('2u', '1u'), 2, 'O_FB N cascode')
 
 # cascode biases
 sch.section('Cascode biases')
+f('n', 'MCN', 'VSS', 'VCN', 'VSS', ('6.7u', '10u'), 3, 'VCN held to VSS, about 0.9 pF of NMOS gate: its wiring runs beside the PMOS cascode biases, which follow VDD, and VCN must not, or VDD ripple reaches the O_FB current at X1 (0.17 V/V at 2 MHz on the extracted core without it)')
 p('MVN1', 'VCN', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCN source: a copy of the VCPA diode, 0.5 uA')
 n('MVN2', 'VCN', 'VCN', 'VCX', '4u', '1u', 1, 'VCN stack top: about a cascode Vgs')
 n('MVN3', 'VCX', 'VCX', 'VSS', *MN, 1, 'VCN stack bottom: an N(A) finger, so VCN tracks its Vgs')
