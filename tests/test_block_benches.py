@@ -14,6 +14,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from test_bench_measures import CASES, FIGURE, SPICEINIT, failed, run_bench
@@ -126,102 +127,124 @@ def test_bias_short_run_fails(code, lost):
     assert lost not in fig
 
 
-# ---- split_dc: IN level, output DC, copy gains, input resistance, sweep worsts, power-down ----
+# ---- split_dc: IN level, OUT1 DC, copy gain, input resistance, supply rejection, sweep worsts,
+# headroom, power-down ----
 
-# the bench's sweep: IB (uA) by output level (V), less the top bias at the two upper levels
-SPLIT_GRID = [(ib, vo) for ib in (1.4, 2.0, 2.5, 2.9) for vo in (1.3, 1.5, 1.7, 1.85)
-              if not (ib > 2.7 and vo > 1.6)]
+SPLIT_LEVELS = (-1, 0, 1)  # the output level sweep, in steps of 80 mV about VREF
+SPLIT_DEVICES = ["xmnb", "xmnpb", "xmppb", "xmns", "xmncg", "xmncc", "xmpcb", "xmncb1", "xmncb2",
+                 "xmp1a", "xmp1b", "xmp1c", "xma1", "xma2", "xmac", "xmvc", "xmnvc", "xmnvcc", "xmo1",
+                 "xmo1c", "xmvn", "xmpvn", "xmpvr", "xmplsb", "xmpls", "xmplrb", "xmplr", "xmpt",
+                 "xmpr", "xmpi", "xmnl1", "xmnl2"]
 SENSOR_R, SENSOR_C = 1e6, 2e-12
 
 
-def split_in(params, x, y):
+def split_kind(device):
+    return "n" if device.startswith("xmn") or device in ("xmo1", "xmo1c", "xmvn") else "p"
+
+
+def sensor(f):
+    return 1 / (1 / SENSOR_R + 2j * np.pi * f * SENSOR_C)
+
+
+def split_in(params, y):
     """V(IN): the stand-in's level divided by rin and the sensor's 1 Mohm."""
-    level = params["in_level"] + params["in_x"] * x + params["in_y"] * y
-    return level * SENSOR_R / (SENSOR_R + params["rin"])
+    return (params["in_level"] + params["in_y"] * y) * SENSOR_R / (SENSOR_R + params["rin"])
 
 
-def split_gain(params, k, x, y, f):
-    """|I(OUTk)/Isig|: the sensor's share of Isig into IN, times copy k's gain and pole."""
-    a = params[f"a{k}"] * (1 + params[f"a{k}_x"] * x + params[f"a{k}_y"] * y)
-    zs = 1 / (1 / SENSOR_R + 2j * math.pi * f * SENSOR_C)
-    return abs(a * zs / (zs + params["rin"]) / (1 + 1j * f / params[f"f{k}"]))
+def split_gain(params, y, f):
+    """|I(OUT1)/Isig|: the sensor's share of Isig into IN, times the copy's gain and pole."""
+    a = params["a1"] * (1 + params["a1_y"] * y)
+    zs = sensor(f)
+    return np.abs(a * zs / (zs + params["rin"]) / (1 + 1j * f / params["f1"]))
+
+
+def split_ripple(params, f):
+    """|I(OUT1)| and |V(IN)| per volt of VDD ripple at OUT1 = VREF: the IN level's ripple, divided
+    by rin and the sensor and copied to OUT1, beside the capacitor and conductance into OUT1."""
+    level = (params["in_lp"] / (1 + 1j * f / params["in_fp"])
+             + params["in_hp"] * (1j * f / params["in_fz"]) / (1 + 1j * f / params["in_fz"]))
+    zs = sensor(f)
+    copied = params["a1"] * level / (zs + params["rin"]) / (1 + 1j * f / params["f1"])
+    out = copied + 2j * np.pi * f * params["c_out"] + params["g_out"] / (1 + 1j * f / params["fp_out"])
+    return np.abs(out), np.abs(level * zs / (zs + params["rin"]))
 
 
 def split_expected(params):
     expected = {}
-    vin = split_in(params, 0, 0)
+    vin = split_in(params, 0)
     leak = vin / SENSOR_R
     expected["in_mv"] = vin * 1e3
-    for k in (1, 2):
-        dc = params[f"a{k}"] * leak + params[f"residue{k}"]
-        expected[f"out{k}_dc_na"] = dc * 1e9
-        expected[f"out{k}_res_na"] = (dc - leak) * 1e9
-        for f, name in ((5e3, "5k"), (500e3, "500k"), (2e6, "2m")):
-            expected[f"a{k}_{name}"] = split_gain(params, k, 0, 0, f)
+    expected["ib_ua"] = params["ib_level"] * 1e6
+    expected["vref_v"] = params["vref_level"]
+    dc = params["a1"] * leak + params["residue1"]
+    expected["out1_dc_na"] = dc * 1e9
+    expected["out1_res_na"] = (dc - leak) * 1e9
+    for f, name in ((5e3, "5k"), (500e3, "500k"), (2e6, "2m")):
+        expected[f"a1_{name}"] = split_gain(params, 0, f)
     expected["a1_2m_vs_5k_db"] = 20 * math.log10(expected["a1_2m"] / expected["a1_5k"])
-    expected["split_mismatch_pct"] = (expected["a2_5k"] - expected["a1_5k"]) * 100
     expected["rin_kohm"] = params["rin"] / 1e3
-    points = [(ib - 2.0, (vo - 1.5) / 0.1) for ib, vo in SPLIT_GRID]
-    for f, name in ((5e3, "5k"), (500e3, "500k")):
-        gains = [split_gain(params, k, x, y, f) for x, y in points for k in (1, 2)]
+    # ngspice 45 spreads the supply sweep's 331 points evenly on log f from end to end
+    f = np.geomspace(1e3, 2e6, 331)
+    out, vin_ripple = split_ripple(params, f)
+    expected["psr_out1_ua_v"] = out.max() * 1e6
+    expected["psr_out1_khz"] = f[out.argmax()] / 1e3
+    expected["psr_in_mv_v"] = vin_ripple.max() * 1e3
+    expected["psr_in_khz"] = f[vin_ripple.argmax()] / 1e3
+    for fs, name in ((5e3, "5k"), (500e3, "500k")):
+        gains = [split_gain(params, y, fs) for y in SPLIT_LEVELS]
         expected[f"a_{name}_min"], expected[f"a_{name}_max"] = min(gains), max(gains)
-    d = [split_gain(params, 2, x, y, 5e3) - split_gain(params, 1, x, y, 5e3) for x, y in points]
-    worst = max(range(len(d)), key=lambda n: abs(d[n]))
-    expected["mismatch_worst_pct"] = d[worst] * 100
-    levels = [split_in(params, x, y) for x, y in points]
+    levels = [split_in(params, y) for y in SPLIT_LEVELS]
     expected["in_max_mv"] = max(levels) * 1e3
-    # where the sweep's extremes lie: least and greatest gain at 5 kHz, worst mismatch, highest IN
-    gains = [[split_gain(params, k, x, y, 5e3) for k in (1, 2)] for x, y in points]
-    found = (min(range(len(points)), key=lambda n: min(gains[n])),
-             max(range(len(points)), key=lambda n: max(gains[n])), worst, levels.index(max(levels)))
-    # the selected devices' least Vds over the sweep, then Vds - Vdsat from the model
-    sat_vds = min(params["sat_low"] + params["sat_x"] * x for x, _ in points)
-    sink_vds = min(params["sink_low"] + params["sink_x"] * x for x, _ in points)
-    kind = "p" if params["sat_device"] <= 9 else "n"
-    sat_s, sink_s, p_s, n_s = vdss([(kind, sat_vds), ("n", sink_vds), ("p", 0.8), ("n", 0.8)])
-    expected["sat_margin_mv"] = min(sat_vds - sat_s, 0.8 - p_s, 0.8 - n_s) * 1e3
-    expected["sink_margin_mv"] = min(sink_vds - sink_s, 0.8 - n_s) * 1e3
+    gains = [split_gain(params, y, 5e3) for y in SPLIT_LEVELS]
+    # where the extremes lie: least and greatest gain, highest IN, worst OUT1 and IN ripple
+    found = (gains.index(min(gains)), gains.index(max(gains)), levels.index(max(levels)),
+             int(out.argmax()), int(vin_ripple.argmax()))
+    # the selected device's least |Vds| over the sweep, then Vds - Vdsat from the model
+    device = SPLIT_DEVICES[params["sat_device"] - 1]
+    sat_vds = min(params["sat_low"] + params["sat_y"] * y for y in SPLIT_LEVELS)
+    sat_s, p_s, n_s = vdss([(split_kind(device), sat_vds), ("p", 0.8), ("n", 0.8)])
+    margins = [(sat_vds - sat_s if name == device else 0.8 - (p_s if split_kind(name) == "p" else n_s),
+                name) for name in SPLIT_DEVICES]
+    least = min(margins, key=lambda m: m[0])
+    expected["sat_margin_mv"] = least[0] * 1e3
     expected["idd_ua"] = params["ion"] * 1e6
     expected["idd_pd_na"] = params["ipd"] * 1e9
     expected["in_pd_mv"] = params["in_pd"] * SENSOR_R / (SENSOR_R + params["rin"]) * 1e3
     expected["out1_pd_mv"] = params["out1_pd"] * 1e3
-    expected["out2_pd_mv"] = params["out2_pd"] * 1e3
-    return expected, found
+    return expected, found, f"{least[1]}.nsg13_hv_{split_kind(least[1])}mos"
 
 
-SPLIT_FIRST = dict(rin=5e3, in_level=0.2, in_x=-0.05, in_y=-0.004, a1=1.0, a1_x=0.01, a1_y=0.0005,
-                   a2=1.004, a2_x=-0.01, a2_y=-0.0005, f1=3e6, f2=5e6, residue1=-3e-9,
-                   residue2=4e-9, ion=15e-6, ipd=40e-12, in_pd=0.01, out1_pd=0.02, out2_pd=0.03,
-                   sat_device=1, sat_low=0.4, sat_x=0.05, sink_device=1, sink_low=0.45,
-                   sink_x=0.04)
-SPLIT_LAST = dict(rin=7e3, in_level=0.25, in_x=0.05, in_y=0.004, a1=1.01, a1_x=0.01, a1_y=0.0005,
-                  a2=0.995, a2_x=-0.02, a2_y=-0.001, f1=8e6, f2=2e6, residue1=5e-9, residue2=-2e-9,
-                  ion=12e-6, ipd=300e-12, in_pd=0.05, out1_pd=0.11, out2_pd=0.07, sat_device=11,
-                  sat_low=0.45, sat_x=-0.05, sink_device=3, sink_low=0.5, sink_x=-0.06)
+# FIRST: the least gain, the highest IN, the worst OUT1 ripple (a conductance through a pole) and
+# the least margin (device xmnb) lie first in their sweeps, the greatest gain and the worst IN
+# ripple (a high-pass) last. LAST: each the other way round (the least margin in xmnl2).
+SPLIT_FIRST = dict(rin=5e3, in_level=0.24, in_y=-0.01, a1=1.0, a1_y=0.004, f1=3e6,
+                   residue1=-3e-9, ib_level=2.0e-6, vref_level=1.55, in_lp=0, in_fp=1e3,
+                   in_hp=2e-3, in_fz=500e3, c_out=2e-15, g_out=0.3e-6, fp_out=20e3, ion=11e-6,
+                   ipd=40e-12, in_pd=0.01, out1_pd=0.02, sat_device=1, sat_low=0.35, sat_y=0.05)
+SPLIT_LAST = dict(rin=7e3, in_level=0.28, in_y=0.012, a1=1.01, a1_y=-0.005, f1=8e6,
+                  residue1=5e-9, ib_level=2.6e-6, vref_level=1.41, in_lp=8e-3, in_fp=20e3,
+                  in_hp=0, in_fz=1e6, c_out=20e-15, g_out=0.02e-6, fp_out=5e3, ion=15e-6,
+                  ipd=300e-12, in_pd=0.05, out1_pd=0.11, sat_device=32, sat_low=0.4, sat_y=-0.06)
 
 
-@pytest.mark.parametrize("params,where", [(SPLIT_FIRST, 0), (SPLIT_LAST, len(SPLIT_GRID) - 1)],
+@pytest.mark.parametrize("params,order", [(SPLIT_FIRST, (0, 2, 0, 0, 330)),
+                                          (SPLIT_LAST, (2, 0, 2, 330, 0))],
                          ids=["worst-first", "worst-last"])
-def test_split_known_copies(params, where):
-    # In worst-first the sweep's least and greatest gain, worst mismatch and highest IN lie at its
-    # first point and the least margins in the first device of each list; in worst-last at its
-    # last point (where the skipped points at IB 2.9 uA would be worse still) and in the last
-    # devices.
-    expected, found = split_expected(params)
-    assert found == (where,) * 4
+def test_split_known_copy(params, order):
+    expected, found, device = split_expected(params)
+    assert found == order
     fig, out, rc = run_bench("blocks/split_dc.sp", "split_copies.sp", params)
     assert not failed(out, rc), out[-2000:]
-    for name in ("in_mv", "out1_dc_na", "out2_dc_na", "out1_res_na", "out2_res_na", "in_max_mv",
-                 "in_pd_mv", "out1_pd_mv", "out2_pd_mv", "idd_ua", "idd_pd_na", "rin_kohm"):
+    for name in ("in_mv", "ib_ua", "vref_v", "out1_dc_na", "out1_res_na", "in_max_mv", "in_pd_mv",
+                 "out1_pd_mv", "idd_ua", "idd_pd_na", "rin_kohm"):
         assert fig[name] == pytest.approx(expected[name], rel=1e-4, abs=1e-3), name
-    for name in ("a1_5k", "a2_5k", "a1_500k", "a2_500k", "a1_2m", "a2_2m", "a_5k_min", "a_5k_max",
-                 "a_500k_min", "a_500k_max"):
+    for name in ("a1_5k", "a1_500k", "a1_2m", "a_5k_min", "a_5k_max", "a_500k_min", "a_500k_max"):
         assert fig[name] == pytest.approx(expected[name], rel=2e-4), name
     assert fig["a1_2m_vs_5k_db"] == pytest.approx(expected["a1_2m_vs_5k_db"], abs=2e-3)
-    assert fig["split_mismatch_pct"] == pytest.approx(expected["split_mismatch_pct"], abs=2e-3)
-    assert fig["mismatch_worst_pct"] == pytest.approx(expected["mismatch_worst_pct"], abs=2e-3)
+    for name in ("psr_out1_ua_v", "psr_in_mv_v", "psr_out1_khz", "psr_in_khz"):
+        assert fig[name] == pytest.approx(expected[name], rel=1e-3), name
     assert fig["sat_margin_mv"] == pytest.approx(expected["sat_margin_mv"], abs=0.05)
-    assert fig["sink_margin_mv"] == pytest.approx(expected["sink_margin_mv"], abs=0.05)
+    assert least_device(out) == device
 
 
 # ---- hpsum_dc: XHP level, input resistance, current gain, sweep worsts, supply, clamp ----
@@ -386,7 +409,7 @@ def test_ota3_known_outputs(params):
 # ---- every block bench: a stand-in without a port, a device or a node that the bench reads ----
 
 MISSING_OUTPUT = [
-    ("blocks/split_dc.sp", "split_copies.sp", "IN OUT1 OUT2 IB", "IN OUT1 IB", SPLIT_FIRST),
+    ("blocks/split_dc.sp", "split_copies.sp", "PDB LBA LBB", "PDB LBA", SPLIT_FIRST),
     ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "VSS XHP HP VREF", "VSS XHP VREF", HPSUM_FIRST),
     ("blocks/ota5_ac.sp", "ota5_vccs.sp", "O_BP O_HP IB", "O_BP IB", OTA5_A),
     ("blocks/ota3_ac.sp", "ota3_vccs.sp", "O_FB O_LP O_HP", "O_FB O_HP", OTA3_A),
@@ -394,7 +417,7 @@ MISSING_OUTPUT = [
 
 
 @pytest.mark.parametrize("bench, case, old, new, params", MISSING_OUTPUT,
-                         ids=["split without OUT2", "hpsum without HP", "ota5 without O_HP",
+                         ids=["split without LBB", "hpsum without HP", "ota5 without O_HP",
                               "ota3 without O_LP"])
 def test_missing_output_fails(bench, case, old, new, params):
     # the bench's instance no longer fits, and nothing may be printed
@@ -404,7 +427,7 @@ def test_missing_output_fails(bench, case, old, new, params):
 
 
 MISSING_READ = [
-    ("blocks/split_dc.sp", "split_copies.sp", "xmo2c d11", "xmo2x d11", SPLIT_FIRST, "xmo2c"),
+    ("blocks/split_dc.sp", "split_copies.sp", "xmnl2 d32", "xmnlx d32", SPLIT_FIRST, "xmnl2"),
     ("blocks/hpsum_dc.sp", "hpsum_copy.sp", "xmpcg1 dcg", "xmpcgx dcg", HPSUM_FIRST, "xmpcg1"),
     ("blocks/ota5_ac.sp", "ota5_vccs.sp", "xmnbp d28", "xmnbx d28", OTA5_A, "xmnbp"),
     ("blocks/ota3_ac.sp", "ota3_vccs.sp", "vcp_hold vcpa", "vcp_hold vcpx", OTA3_A, "vcpa"),
@@ -412,7 +435,7 @@ MISSING_READ = [
 
 
 @pytest.mark.parametrize("bench, case, old, new, params, missing", MISSING_READ,
-                         ids=["split without XMO2C", "hpsum without MPCG1", "ota5 without XMNBP",
+                         ids=["split without XMNL2", "hpsum without MPCG1", "ota5 without XMNBP",
                               "ota3 without node VCPA"])
 def test_missing_device_or_node_fails(bench, case, old, new, params, missing):
     # a device (the last that a margin reads) or a node that the bench reads is gone: the run
