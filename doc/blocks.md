@@ -42,7 +42,7 @@ design target at the typical corner (tt, 3.3 V, 27 °C) unless it says otherwise
 
 | Cell | Ports, in order | Job and targets |
 |---|---|---|
-| khn_split | VDD VSS IN OUT1 OUT2 IB PD PDB LBA LBB | Takes Isig at IN and holds IN ≤ 0.3 V by a PMOS-sensing regulated common-gate (Rin ≤ 15 kΩ at 500 kHz). OUT1 and OUT2 each deliver −Isig with zero DC into a node held near VREF (±100 mV): two cascoded PMOS copies, common-centroid unit devices with dummies (a1, a2), each copy's bias removed by a matched cascoded NMOS sink. The regulation loop runs from the amplifier's output LBA to the common-gate's gate LBB; the parent joins them with a wire. Phase margin ≥ 60° with the sensor's 2 pF. σ(a2 − a1) ≤ 0.15 %. Every copy stack stays ≥ 100 mV in saturation for IB 1.4 to 2.9 µA and outputs at 1.3 to 1.85 V (split_dc sweeps both). Budget 14 µA in the architecture; it takes 15 µA (three mirror branches of 4 µA). |
+| khn_split | VDD VSS IN OUT1 IB PD PDB LBA LBB | Takes Isig at IN and holds IN at a set point by a regulated common gate with a cascode (Rin ≤ 15 kΩ at 500 kHz). The set point is about 0.24 V at tt and rises with temperature as the input sink's Vdsat does; it stays within 0.19 to 0.3 V at every corner and crossing. OUT1 delivers −Isig with zero DC into X1, near VREF (±80 mV): one cascoded copy a1 of degenerated PMOS units with dummies, its bias removed by a matched cascoded NMOS sink. The regulation loop runs from the amplifier's output LBA to the common gate's gate LBB; the parent joins them with a wire. Phase margin ≥ 60° with the sensor's 2 pF. Supply rejection: at most about 0.06 µA of OUT1 current per volt of VDD ripple from 1 kHz to 2 MHz, a third of the IP's 0.2 µA/V; every node that reaches IN or OUT1 either follows VDD or is held to VSS. Every device in a signal or bias path keeps ≥ 100 mV of Vds − Vdsat at tt, slow, fast and ss/85 °C/3.0 V with that corner's own bias and VREF (split_dc takes both from khn_bias and sweeps OUT1 over VREF ± 80 mV). Budget 14 µA in the architecture. |
 | khn_ota5 | VDD VSS INP INN O_INT O_FB O_BP O_HP IB PD PDB | Diode-loaded NMOS differential pair, cascoded output mirrors. gm 9.88 µS at tt (ota5_ac, `make blocks` on commit 21a00f4): its tail is 0.88 of khn_ota3's, so f0 sits on the centre of the crossings while gm2/C2 sets BP(5k). O_INT +, gain b12 = 1. O_FB −, O_HP −, gain b11 = b14 = 1 + Q·φ (φ the loop's excess phase at f0; the two outputs equal). O_BP +, b13 = 1, plus 1.2 times a diode's current, ≈ 2.1 µA at tt, sourced for the load (≥ 1.3 µA at slow). Rout ≥ 400 MΩ at O_INT. Budget 16 µA. |
 | khn_ota3 | VDD VSS INP INN O_FB O_LP O_HP IB PD PDB | As khn_ota5, three outputs. O_FB − (b21), O_HP − (b23): the matched pair, interleaved common-centroid unit devices with dummies on the P and N sides, σ(b23 − b21) ≤ 0.19 %. O_LP +, b22 = 1, plus ≈ 4.4 µA DC sourced for the load (≥ 2.4 µA at slow). Budget 30 µA. |
 | khn_bias | VDD VSS EN TRIM2 TRIM1 TRIM0 VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB | Cascoded beta multiplier on rppd (gm ∝ 1/R), start-up, power-down, 3-bit trim of R (code 100 = untrimmed design), VREF from a divider of 66 equal rppd units (1 µA), HV inverters for EN → PD/PDB. Bias up within 5 µs of EN. Budget 8 µA, of which 7 µA its own beside the four outputs. Disabled: no DC path. |

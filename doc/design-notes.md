@@ -146,6 +146,71 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   degeneration and wide-swing cascodes held at least 110 mV into saturation; split_dc sweeps IB
   1.4 to 2.9 µA and the outputs 1.3 to 1.85 V.
 
+The notes below are from the revision for supply rejection and headroom. "split_dc" and the
+whole-circuit benches are `signoff sim signoff/khn_biquad.toml BENCH --corner tt,slow,fast
+--samples 0` (and `signoff sim signoff/crossings.toml split_dc --corner ss_typical_hot`) on
+commit e246924, with build/netlists/khn_hpsum.spice replaced by the rough transistor stand-in of
+the new khn_hpsum; "without X" is ngspice on that run's tt deck with one element changed. The
+figures before the revision are the psrr deck at tt of the same command on commit 31f4780, with
+reads added.
+
+- **VDD ripple on IN through the set point.** Symptom: V(IN) 0.12 V/V at 1 MHz and 0.13 V/V at
+  2 MHz; the splitter put 3.5 µA/V into X1 at 2 MHz, and HP read 3.2 µA/V there. Cause: the
+  followers' n-wells sat on VDD, so the body effect put 0.33 V/V on LS and LSR; the set-point
+  follower's gate capacitance carried LSR's ripple back onto VR, an 800 kΩ node (0.16 V/V at
+  2 MHz), and the loop made IN follow VR. Fix: each follower in its own n-well on its source, and
+  a 1.2 pF cap_cmim on VR. With the wells on VDD again, V(IN) reads 20.7 mV/V at 235 kHz and
+  OUT1 0.11 µA/V at 2 MHz; without the capacitor 23 mV/V and 0.37 µA/V.
+- **No headroom for the NMOS pair.** Symptom: with the followers' wells on their sources, LS sits
+  at V(IN) + 0.6 V, about 0.8 V, below the NMOS pair's Vgs of 1.02 V at tt. Fix: a PMOS pair with
+  its n-well on the tail, on an NMOS mirror; LBA's loads are then NMOS, whose junctions sit on VSS.
+- **PG reached IN through the common gate.** Symptom: with VR held still (an ideal 10 nF on VR in
+  the deck of commit 31f4780), V(IN) still read 32 mV/V at 2 MHz. Cause: PG follows VDD, and MNCG's drain conductance and Cgd sat on it. Fix:
+  a cascode MNCC on MNCG's drain, its gate on two NMOS diodes from VSS. Without it OUT1 reads
+  0.41 µA/V and V(IN) 10 mV/V at 2 MHz.
+- **The mirror's own ripple on OUT1.** Symptom: with IN quiet, OUT1 still carried VDD ripple
+  that rose with frequency. Cause: the cascode gate VCPF was filtered to VSS, so PA stood still while PG
+  followed VDD, and the copy units' Cgd carried PG − PA onto OUT1 (it reaches OUT1 twice: once
+  directly and once through the input diode that supplies it); and the unit sources lagged VDD
+  through the substrate capacitance of their 1.2u × 936u rppd. Fix: VCP follows VDD, decoupled to
+  it by a PMOS gate (MCP), with narrow, short cascodes (8u/0.5u) whose Cgd and drain junction on
+  X1 are small; 100 kΩ units 0.5u × 195u. OUT1 reads 0.048, 0.049 and 0.053 µA/V at tt, slow and
+  fast (split_dc), at most 0.061 µA/V over the 13 crossings; without MCP 0.11 µA/V, with
+  1.2u × 468u units 0.094 µA/V at 2 MHz.
+- **Input sinks under 100 mV of Vds − Vdsat.** Symptom: MNS 71, 62 and 90 mV at tt, slow and fast
+  and 88 mV at ss, 85 °C, 3.0 V (split_dc on this revision's table with its bias units at 16u/8u
+  and RVR at 1540u: `python3 tools/schgen/khn_split.py wn=16u ln=8u lvr=1540u`). Cause: the sinks sit at V(IN), 0.16 to 0.24 V, and a weak-inversion Vdsat is about
+  5 kT/q (126 mV at 27 °C for a 16u/8u unit at 0.5 µA). Fix: every NMOS bias unit 32u/4u (W/L 8,
+  109 mV at 27 °C) and the set point 12 % higher (RVR 1720u): V(IN) 0.19, 0.23, 0.28 and 0.27 V,
+  least margin 108 mV (MNS at slow); V(IN) 0.19 to 0.29 V over the crossings. The set point, an
+  I·R of the constant-gm bias, rises with temperature as Vdsat does. Over 30 mismatch samples at
+  tt (`--samples 30`) the least margin spans 99 to 137 mV, V(IN) has a sigma of 10 mV (the bias
+  current's and the PB branch's mismatch) and OUT1's DC residue one of 28 nA.
+- **Mirror cascodes in triode at fast.** Symptom: with the narrow cascodes, MP1C fell into
+  triode at fast while the units kept ample margin. Cause: a long VCP diode in strong inversion
+  gains Vsg from slow to fast (hot, low mobility) while the weakly inverted units lose it. Fix: the
+  VCP diode is a replica of the cascodes at their current density (1u/0.5u at 0.5 µA) over a
+  1 MΩ RVC, so that P1 and PA sit near SVC: the units keep 139 to 185 mV and MP1C 205 to 527 mV
+  at tt, slow and fast.
+- **HP at 2 MHz near its limit.** Symptom: without RZ, hp_2m_db 1.97 dB at fast (limit 2 dB) and
+  a1 at 2 MHz 1.13 times a1 at 5 kHz. Cause: the input current peaks at 2 MHz, where the input is
+  inductive against the sensor's 2 pF; the old mirror's roll-off had hidden it. A pole in the
+  mirror instead, on PG to VDD or on CG to VSS, raised OUT1's ripple: the first takes VDD ripple
+  into the mirror's input, the second upsets the cancellation of IB's ripple between MNS and MO1.
+  Fix: a zero in the regulation loop (RZ, about 230 kΩ in series with CL), so that the loop gain
+  flattens near 1 above 1.5 MHz and the input stays resistive: a1 at 2 MHz 1.06 times a1 at
+  5 kHz, hp_2m_db 1.13, 0.60 and 1.38 dB at tt, slow and fast; the loop's phase margin 109, 108
+  and 107 degrees (stb), gain margin about 18 dB at tt (the loop gain of that run's tt deck).
+- **The IP's supply rejection is set outside the splitter.** Symptom: psrr reads 1.40, 1.86 and
+  1.59 µA/V on BP and 3.56, 4.59 and 4.16 µA/V on HP at tt, slow and fast, against 1.17, 2.22 and
+  1.30 and 3.24, 5.03 and 3.58 µA/V before; HP's worst moved from 2 MHz to f0 at tt and fast. Cause: the
+  splitter now puts at most 0.058 µA/V into X1 (0.039 at 500 kHz), against 3.5 and 0.53 µA/V
+  before, whose phase had partly cancelled the other paths. With VREF held still (an ideal source
+  in the tt deck) BP still reads 1.38 µA/V at 2 MHz and HP 0.84 µA/V at 500 kHz: khn_ota5's BP
+  output and the X1 ripple of the other blocks; at slow the stand-in khn_hpsum's weak loop leaves
+  X1 at 0.23 V/V. Fix: none in this cell; the rows need VREF referenced to VSS, and the core's and
+  khn_hpsum's own rejection.
+
 ## khn_hpsum
 
 - **XHP 109 mV above VREF.** Cause: the replica sink was in triode (body effect raises the PMOS
