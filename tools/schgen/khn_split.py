@@ -46,7 +46,7 @@ T.append(("Bias: IB diode (2.0 uA from khn_bias) and the PB branch for the PMOS 
 T.append(("Input: regulated common gate with a cascode. Isig into IN; MNCG carries (bias - Isig) to the mirror", [
  ("MNS", "n", "IN", "IB", "VSS", "VSS", P['wn'], P['ln'], NS, "input bias sink, 8 units, 4.0 uA: at 3 uA the common gate's swing made -41 dB of THD. It sits at V(IN), so V(IN) is its headroom"),
  ("MNCG", "n", "CG", "LBB", "IN", "VSS", "20u", "1u", 1, "common gate, wide and short: with the loop, Rin 2.6 to 3.6 kohm at 500 kHz"),
- ("MNCC", "n", "PG", "VCB", "CG", "VSS", P['wcc'], "1u", 1, "cascode of the common gate: PG follows VDD, and MNCG's drain conductance and Cgd carried that ripple into IN (V(IN) 0.12 V/V at 2 MHz with the set point held); narrow, because its own Cgd and drain junction on PG reach OUT1 through the mirror"),
+ ("MNCC", "n", "PG", "VCB", "CG", "VSS", P['wcc'], "1u", 1, "cascode of the common gate: PG follows VDD, and MNCG's drain conductance and Cgd carried that ripple into IN (32 mV/V at 2 MHz with the set point held still); narrow, because its own Cgd and drain junction on PG reach OUT1 through the mirror"),
  ("MPCB", "p", "VCB", "PB", "VDD", "VDD", "2u", "10u", 1, "VCB bias, about 0.25 uA"),
  ("MNCB1", "n", "VCB", "VCB", "CB", "VSS", "1u", P['lcb'], 1, "VCB diodes: two NMOS levels from VSS put CG near %s V, so that MNCG keeps 0.5 V above V(IN) and MNCC 1 V below PG" % P['vcg']),
  ("MNCB2", "n", "CB", "CB", "VSS", "VSS", "1u", P['lcb'], 1, "VCB lower diode"),
@@ -54,7 +54,7 @@ T.append(("Input: regulated common gate with a cascode. Isig into IN; MNCG carri
 T.append(("Mirror: degenerated PMOS units 16u/1u over 100 kohm rppd (0.2 V at 2 uA), cascoded; the cascode gate VCP follows VDD. The copy a1 sets the gain of every output", [
  ("MP1A", "p", "P1", "PG", "S1A", "VDD", U[0], U[1], 1, "mirror input unit 1, as the copy"),
  ("MP1B", "p", "P1", "PG", "S1B", "VDD", U[0], U[1], 1, "mirror input unit 2"),
- ("RP1A", "r", "VDD", "S1A", R[0], R[1], 1, "source resistor of MP1A, 0.5u by 195u. Its capacitance to the substrate makes the unit's source lag VDD: 1.2u by 936u (200 kohm) made the mirror's own share of VDD ripple on OUT1 0.29 uA/V at 2 MHz. The match of a1 sets only the gain now, not HP's rejection"),
+ ("RP1A", "r", "VDD", "S1A", R[0], R[1], 1, "source resistor of MP1A, 0.5u by 195u. Its capacitance to the substrate makes the unit's source lag VDD: with 1.2u by 468u units OUT1 carries 0.094 uA/V of VDD ripple at 2 MHz against 0.048. The match of a1 sets only the gain now, not HP's rejection"),
  ("RP1B", "r", "VDD", "S1B", R[0], R[1], 1, "source resistor of MP1B"),
  ("MP1C", "p", "PG", "VCP", "P1", "VDD", K[0], K[1], 1, "wide-swing cascode of the input; the diode is closed from its drain. Its gate on VCP, as MAC's, so that P1 and PA carry the same ripple"),
  ("MD1", "p", "VDD", "VDD", "SD1", "VDD", U[0], U[1], 1, "dummy unit, west end of the row D A A D"),
@@ -67,10 +67,10 @@ T.append(("Mirror: degenerated PMOS units 16u/1u over 100 kohm rppd (0.2 V at 2 
  ("RD2", "r", "VDD", "SD2", R[0], R[1], 1, "dummy resistor, east end"),
  ("MAC", "p", "OUT1", "VCP", "PA", "VDD", K[0], K[1], 1, "a1 cascode, as MP1C: Rout above 1 Gohm; narrow and short: its Cgd and its drain junction to the n-well carry VDD ripple onto X1 (about 3 fF)"),
  ("RVC", "r", "VDD", "SVC", "0.5u", P['lvcr'], 1, "VCP branch resistor, 1 Mohm: at 0.5 uA it drops about 0.3 V more than each mirror resistor; that difference is the units' Vds"),
- ("MVC", "p", "VCP", "VCP", "SVC", "VDD", P['wvc'], K[1], 1, "VCP diode, a replica of the cascodes at their current density (1/8 of MAC at 1/8 of its current), so that P1 and PA sit near SVC: each unit keeps V(RVC) - V(RP1A) across it whatever the cascodes' Vsg does over the corners. A long diode in strong inversion moved 0.5 V against the units between slow and fast"),
+ ("MVC", "p", "VCP", "VCP", "SVC", "VDD", P['wvc'], K[1], 1, "VCP diode, a replica of the cascodes at their current density (1/8 of MAC at 1/8 of its current), so that P1 and PA sit near SVC: each unit keeps V(RVC) - V(RP1A) across it whatever the cascodes' Vsg does over the corners; a long diode in strong inversion gains Vsg from slow to fast while the units lose it"),
  ("MNVC", "n", "NVC", "IB", "VSS", "VSS", P['wn'], P['ln'], 1, "VCP bias, one unit, 0.5 uA"),
  ("MNVCC", "n", "VCP", "VCB", "NVC", "VSS", "1u", "4u", 1, "VCP bias cascode: VCP follows VDD, and MNVC's Cgd and drain conductance carried that ripple onto IB, whose every copy then carried it"),
- ("MCP", "p", "VDD", "VCP", "VDD", "VDD", P['wcp'], P['wcp'], 1, "VCP decoupling to VDD: a PMOS gate, about 0.4 pF, so that VCP, P1 and PA follow VDD above the pole of the VCP branch. With VCP filtered to VSS, PA stood still while PG followed VDD, and the copy units' Cgd carried PG - PA onto OUT1 twice (0.13 uA/V at 2 MHz)"),
+ ("MCP", "p", "VDD", "VCP", "VDD", "VDD", P['wcp'], P['wcp'], 1, "VCP decoupling to VDD: a PMOS gate, about 0.4 pF, so that VCP, P1 and PA follow VDD above the pole of the VCP branch. With VCP filtered to VSS, PA stood still while PG followed VDD, and the copy units' Cgd carried PG - PA onto OUT1 twice; without MCP OUT1 carries 0.11 uA/V at 2 MHz"),
 ]))
 T.append(("Sink: the copy's DC is removed by a cascoded copy of MNS", [
  ("MO1", "n", "N1", "IB", "VSS", "VSS", P['wn'], P['ln'], NS, "OUT1 sink, as MNS: removes the DC of copy a1"),
@@ -93,8 +93,8 @@ T.append(("Regulation amplifier: IN and the set point VR, each level-shifted by 
  ("MPI", "p", "LBA", "LS", "TL", "TL", P['wp'], P['lp'], 1, "pair, IN side: IN up -> LBA down (the loop's inversion)"),
  ("MNL1", "n", "DA", "DA", "VSS", "VSS", "1u", "5u", 1, "pair load diode; small, so its mirror pole sits far above the loop's crossover"),
  ("MNL2", "n", "LBA", "DA", "VSS", "VSS", "1u", "5u", 1, "pair load, output LBA"),
- ("RZ", "r", "LBA", "LZ", "0.5u", P['lz'], 1, "zero of the regulation loop with CL, about 230 kohm, near 1.4 MHz: the loop gain flattens near 1 above 1.5 MHz, so that the input stays resistive there. An inductive input peaked the input current 12 % at 2 MHz against the sensor's 2 pF, and HP at 2 MHz read 1.96 dB at fast"),
- ("CL", "c", "LZ", "VSS", P['wc'], P['wc'], 1, "dominant pole of the regulation loop, about 0.5 pF, with the pair's gm: crossover near 3 MHz, phase margin above 100 deg, gain margin 17 dB"),
+ ("RZ", "r", "LBA", "LZ", "0.5u", P['lz'], 1, "zero of the regulation loop with CL, about 230 kohm, near 1.4 MHz: the loop gain flattens near 1 above 1.5 MHz, so that the input stays resistive there. Without it the inductive input peaks against the sensor's 2 pF: a1 at 2 MHz 1.13 times a1 at 5 kHz, HP at 2 MHz 1.97 dB at fast"),
+ ("CL", "c", "LZ", "VSS", P['wc'], P['wc'], 1, "dominant pole of the regulation loop, about 0.5 pF, with the pair's gm: crossover near 3 MHz, phase margin above 100 deg, gain margin about 18 dB"),
 ]))
 T.append(("Power-down: PD high, PDB low; every bias gate off, IN and OUT1 pulled to VSS, no DC path", [
  ("MSN1", "n", "IB", "PD", "VSS", "VSS", "1u", "1u", 1, "power-down: all NMOS bias gates to VSS"),
