@@ -1,8 +1,7 @@
 """Device table of khn_bias; writes xschem/khn_bias.sch.
 
-Usage: python3 tools/schgen/khn_bias.py [LU [LD]]
+Usage: python3 tools/schgen/khn_bias.py [LU]
   LU  length of every core rppd unit (default 6.68u, the committed schematic)
-  LD  length of every VREF divider unit (default 96u)
 """
 import argparse
 from pathlib import Path
@@ -13,20 +12,19 @@ OUT = Path(__file__).resolve().parents[2] / 'xschem' / 'khn_bias.sch'
 
 ap = argparse.ArgumentParser(description='write xschem/khn_bias.sch')
 ap.add_argument('LU', nargs='?', default='6.68u', help='rppd unit length (default 6.68u)')
-ap.add_argument('LD', nargs='?', default='96u', help='divider unit length (default 96u)')
 args = ap.parse_args()
-LU, LD = args.LU, args.LD
-NT, NB = 35, 31      # divider units above and below VREF
+LU = args.LU
+RVS_L, RVT_L, RVB_L = '655u', '2126u', '2658u'   # VREF branch rppd lengths, 0.5u wide
 
 HDR = {
  'core': 'Cascoded beta multiplier (constant gm): MN1 : MN2 = 1 : 4, R in MN2 source, PMOS cascoded mirror on top. 2.00 uA at tt in each branch; gm(MN1) = 11.5 uS = 0.81/R (simulated; moderate inversion and MN2 body effect), 0.80 to 0.83/R over the corners',
  'res': 'Core resistor R, 24 equal rppd units: R(code) = (17 + 4 (1-b2) + 2 (1-b1) + (1-b0)) units + Ron of the closed switches. Code 100 = R_nom = 20 units + Ron(MSW2). Each code step is -1 unit + Ron(MSW0), -4.9 % of R_nom: higher code, lower R, higher current and gm, higher f0. Table, R (effective, V(rs)/I, simulated at tt) and IB: 000 84.8 k 1.50 uA, 001 81.3 k 1.60 uA, 010 77.9 k 1.72 uA, 011 74.4 k 1.85 uA, 100 71.0 k 2.00 uA, 101 67.5 k 2.17 uA, 110 64.1 k 2.37 uA, 111 60.6 k 2.60 uA',
  'aux': 'Cascode biases, 0.5 uA each, from a PMOS copy (MP5) and an NMOS copy (MN6); the cascode biases take no cascode themselves, so no zero-current lock between NC and PC',
- 'vref': 'VREF = 31/66 VDD (1.409 to 1.691 V over 3.0 to 3.6 V) from a divider of 66 equal rppd units, 1.0 uA at 3.3 V: a diode Vgs spread 1.29 to 1.82 V over the crossings. VREF follows VDD ripple, filtered by CV',
+ 'vref': 'VREF = 1.8 Vgs(MNV) + I RVS, referred to VSS: a cascoded 1 uA copy into RVS over a Vgs multiplier (MNV, RVT, RVB). 1.529 V at tt, 1.580 at slow, 1.501 at fast, 1.398 to 1.699 V over the crossings (bias_dc). The Vth term falls with temperature and the I R term, 1/(K R), rises; in ss both rise (Vth up, K down), which sets the 0.30 V spread. VREF follows the trim code through I: 1.378 V at 000, 1.687 V at 111 (tt). No DC path while EN = 0 (the copy is off)',
  'out': 'Outputs: four cascoded PMOS copies, 2.0 uA each, sourced into each block IB diode',
  'logic': 'EN (0/VDD) -> PD (VDD while EN = 0) -> PDB (VSS while EN = 0): HV inverters',
- 'pd': 'Power-down: while EN = 0 every mirror is off, no DC path through R (no current in the core); leakage only',
- 'start': 'Start-up: ST held at VSS while EN = 0; the PDB rise couples ST up through CS, MS1A/MS1B kick the core, MS2A/MS2B discharge ST once NG and NC are up. No static current once up',
+ 'pd': 'Power-down: while EN = 0 every mirror and copy is off, no current through any resistor; leakage only',
+ 'start': 'Start-up: ST held at VSS while EN = 0; the PDB rise couples ST up through CS, MS1A/MS1B kick the core and MSV precharges VREF, MS2A/MS2B discharge ST once NG and NC are up. MSU holds ST up while VREF is at VSS, so that the zero-current state is no DC operating point; once up it draws at most 1 nA',
 }
 
 sch = Schematic('khn_bias', title='khn_bias')
@@ -77,19 +75,18 @@ n('MSW0', 'rc', 'TRIM0', 'VSS', '16u', '0.45u', c='MSW0: source on VSS, gate at 
 
 sch.section(HDR['aux'])
 p('MP5', 'NC', 'PG', 'VDD', '2u', '10u', 1, c='MP5: 0.5 uA copy (twice the unit length) into the NMOS cascode bias diode MN5')
-n('MN5', 'NC', 'NC', 'VSS', '1u', '40u', c='MN5: weak diode, NC about 1.3 V: MN1 Vds about 0.4 V, MN2 about 0.3 V')
+n('MN5', 'NC', 'NC', 'VSS', '1u', '48u', c='MN5: weak diode, NC 1.33 V at tt: MN1 and MN2 at least 130 mV into saturation at tt, slow, fast and ss 85 C 3.0 V (bias_dc)')
 n('MN6', 'PC', 'NG', 'VSS', '1u', '10u', c='MN6: quarter copy of MN1, 0.5 uA from the PMOS cascode bias diode MP7')
-p('MP7', 'PC', 'PC', 'VDD', '1u', '20u', 1, c='MP7: weak PMOS diode, PC about VDD - 1.5 V: MP1/MP2 Vsd about 0.4 V')
+p('MP7', 'PC', 'PC', 'VDD', '1u', '25u', 1, c='MP7: weak PMOS diode, PC VDD - 1.59 V at tt: MP1, MP2 and the copies at least 130 mV into saturation; longer starves MP4 and MN3 at fast')
 
 sch.section(HDR['vref'])
-p('MPVS', 'vt', 'PD', 'VDD', '4u', '0.45u', 1, c='MPVS: divider switch, off while EN = 0; Ron about 2 kohm against the 1.75 Mohm upper arm')
-for k in range(NT):
-    r(f'RVT{k+1}', 'vt' if k == 0 else f'vt{k}', 'VREF' if k == NT - 1 else f'vt{k+1}', l=LD,
-      c=f'RVT1..RVT{NT}: upper arm, {NT} divider units' if k == 0 else '')
-for k in range(NB):
-    r(f'RVB{k+1}', 'VREF' if k == 0 else f'vb{k}', 'VSS' if k == NB - 1 else f'vb{k+1}', l=LD,
-      c=f'RVB1..RVB{NB}: lower arm, {NB} units: VREF = {NB}/{NT + NB} VDD' if k == 0 else '')
-sch.cap('CV', 'VREF', 'VSS', '25.5e-6', '25.5e-6', comment='CV: about 3 pF on VREF (gates only): with the divider (0.8 Mohm seen from VREF) a pole near 65 kHz that filters the divider noise and VDD ripple')
+p('MPV', 'pv', 'PG', 'VDD', '2u', '5u', 1, c='MPV: 1 uA copy of MP2 (one unit) for VREF; no current while EN = 0 (PG at VDD)')
+p('MPVC', 'VREF', 'PC', 'pv', '2u', '2u', 1, c='MPVC: cascode; its Rout keeps VDD out of VREF')
+sch.rppd('RVS', 'VREF', 'vm', '0.5u', RVS_L, comment='RVS: the I R term, about 0.35 V at 1 uA; one long unit (a chain of short units puts many high-impedance nodes on VREF, and the operating point then fails)')
+sch.rppd('RVT', 'vm', 'vg', '0.5u', RVT_L, comment='RVT: upper arm of the Vgs multiplier, 0.8 of RVB: V(vm) = 1.8 Vgs(MNV)')
+sch.rppd('RVB', 'vg', 'VSS', '0.5u', RVB_L, comment='RVB: lower arm, takes 0.5 uA at tt (Vgs / RVB)')
+n('MNV', 'vm', 'vg', 'VSS', '2u', '2u', c='MNV: multiplier device, 0.51 uA at tt in moderate inversion; 1.8 and 0.33 V (with the lengths above) minimise the spread over the corners and crossings')
+sch.cap('CV', 'VREF', 'VSS', '48.2e-6', '48.2e-6', comment='CV: 3.49 pF as drawn (48.2 um square). The copy carries the core noise at about 0.4 V per unit of relative current change into VREF; 3.5 pF keeps BP noise below that of the divider VREF and VDD ripple at VREF under -40 dB to 2 MHz; larger slows VREF after EN')
 
 sch.section(HDR['out'])
 for k, o in enumerate(['IB_SPLIT', 'IB5', 'IB3', 'IB_HPSUM']):
@@ -111,10 +108,15 @@ n('MND3', 'VREF', 'PD', 'VSS', '1u', '0.45u', c='MND3: EN = 0 holds VREF at VSS 
 
 sch.section(HDR['start'])
 n('MSR', 'ST', 'PD', 'VSS', '1u', '0.45u', c='MSR: EN = 0 holds ST at VSS, so the kick is off and draws nothing')
-sch.cap('CS', 'PDB', 'ST', '10e-6', '10e-6', comment='CS: about 0.15 pF; the rise of PDB (EN rise, or VDD ramp with EN high) lifts ST')
+p('MSE', 'su', 'PD', 'VDD', '1u', '0.45u', 1, c='MSE: switch, opens the pull-up and the precharge while EN = 0 (VREF is then at VSS)')
+p('MSDA', 'sa', 'sa', 'su', '0.5u', '10u', 1, c='MSDA/MSDB: two PMOS diodes above MSU, so that with VREF up MSU sits below its threshold (about 1 nA at fast)')
+p('MSDB', 'sb', 'sb', 'sa', '0.5u', '10u', 1)
+p('MSU', 'ST', 'VREF', 'sb', '0.5u', '10u', 1, c='MSU: static pull-up of ST, gate on VREF: 0.2 to 59 nA while VREF is at VSS (the core off), against pA of leakage, so ST rises and the kick starts the core; once VREF is up MS2A/MS2B hold ST low')
+n('MSV', 'su', 'ST', 'VREF', '4u', '0.45u', c='MSV: precharge of VREF while the kick lasts (ST high): CV reaches about ST - Vth within 0.1 us, and the 1 uA copy only finishes; off once ST is low')
+sch.cap('CS', 'PDB', 'ST', '14e-6', '14e-6', comment='CS: 0.30 pF; the rise of PDB (EN rise, or VDD ramp with EN high) lifts ST to 2.7 to 2.9 V, enough for MSV to bring VREF near its level')
 n('MS1A', 'PG', 'ST', 'NC', '1u', '2u', c='MS1A: kick: pulls PG down and NC up (breaks the PG/NC zero state)')
 n('MS1B', 'PC', 'ST', 'NG', '1u', '2u', c='MS1B: kick: pulls PC down and NG up (breaks the PC/NG zero state)')
-n('MS2A', 'ST', 'NG', 's2', '1u', '2u', c='MS2A/MS2B: discharge ST once NG and NC are both up; then the kick is off and ST sits at VSS with no current')
+n('MS2A', 'ST', 'NG', 's2', '1u', '2u', c='MS2A/MS2B: discharge ST once NG and NC are both up; then the kick and the precharge are off and ST sits near VSS')
 n('MS2B', 's2', 'NC', 'VSS', '1u', '2u')
 
 sch.write(OUT)
