@@ -387,15 +387,92 @@ def test_psrr_missing_output_fails(old, new, lost):
     assert lost not in fig
 
 
-# ---- startup: the least of four currents over three cases, wherever it lies ----
+# ---- startup: least currents over three cases, against each current's nominal; VREF ----
 
-@pytest.mark.parametrize("k,least", [(0, {1: 1.9, 2: 1.8, 3: 1.9}), (1, {1: 1.9, 2: 1.8, 3: 1.7})])
-def test_startup_least_current(k, least):
-    fig, out, rc = run_bench("startup.sp", "startup_currents.sp", dict(k=k))
+START_NOMINAL = dict(na=2.0e-6, nb=2.2e-6, nc=1.9e-6, nd=2.4e-6, vnom=1.55)
+START_FRACTIONS = {  # each current in cases 1, 2, 3 over its nominal; VREF likewise
+    "a": (0.95, 1.0, 0.98), "b": (1.0, 0.99, 1.0), "c": (0.97, 1.0, 0.99), "d": (1.0, 0.98, 0.99),
+    "g": (1.0, 0.999, 0.997)}
+
+
+def startup_params(fractions, **extra):
+    params = dict(START_NOMINAL, **dict(dict(stop_case=-1, stop_t=0), **extra))
+    for key, values in fractions.items():
+        for case, value in enumerate(values, 1):
+            params[f"f{key}{case}" if key != "g" else f"g{case}"] = value
+    return params
+
+
+def startup_expected(fractions):
+    """Per case: the least current (uA), the least ratio to its nominal, VREF (V)."""
+    nominal = [START_NOMINAL[k] for k in ("na", "nb", "nc", "nd")]
+    rows = {}
+    for case in (1, 2, 3):
+        ratios = [fractions[k][case - 1] for k in "abcd"]
+        currents = [n * r for n, r in zip(nominal, ratios)]
+        rows[case] = (min(currents) * 1e6, min(ratios), START_NOMINAL["vnom"] * fractions["g"][case - 1])
+    return rows
+
+
+# the least ratio and the least current in the first case and first output, then in the last
+START_LAST = dict(START_FRACTIONS, a=(1.0, 1.0, 1.0), d=(1.0, 0.98, 0.9), g=(0.999, 0.999, 1.02))
+
+
+@pytest.mark.parametrize("fractions", [START_FRACTIONS, START_LAST], ids=["least-first", "least-last"])
+def test_startup_known_currents(fractions):
+    print("startup on its stand-in", flush=True)
+    fig, out, rc = run_bench("startup.sp", "startup_currents.sp", startup_params(fractions))
     assert not failed(out, rc), out[-2000:]
-    for case, value in least.items():
-        assert fig[f"ibias_c{case}_ua"] == pytest.approx(value, abs=1e-3)
-    assert fig["ibias_min_ua"] == pytest.approx(min(least.values()), abs=1e-3)
+    rows = startup_expected(fractions)
+    for case, (least, ratio, vref) in rows.items():
+        assert fig[f"ibias_c{case}_ua"] == pytest.approx(least, abs=1e-4)
+        assert fig[f"ibias_rel_c{case}"] == pytest.approx(ratio, abs=1e-5)
+        assert fig[f"vref_c{case}_v"] == pytest.approx(vref, abs=1e-5)
+    assert fig["ibias_min_ua"] == pytest.approx(min(r[0] for r in rows.values()), abs=1e-4)
+    assert fig["ibias_min_rel"] == pytest.approx(min(r[1] for r in rows.values()), abs=1e-5)
+    assert fig["ibias_nom_ua"] == pytest.approx(1.9, abs=1e-4)
+    worst = max(abs(r[2] / START_NOMINAL["vnom"] - 1) * 100 for r in rows.values())
+    assert fig["vref_err_pct"] == pytest.approx(worst, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", [1, 2, 3])
+def test_startup_short_case_fails(case):
+    # One case stops half way: its figures and the least of all read -1, VREF's error 999.
+    print(f"startup with case {case} cut short", flush=True)
+    stop = 0.5e-3 if case == 1 else 8e-6
+    fig, out, rc = run_bench("startup.sp", "startup_currents.sp",
+                             startup_params(START_FRACTIONS, stop_case=case, stop_t=stop))
+    assert failed(out, rc)
+    assert fig[f"ibias_c{case}_ua"] == -1 and fig[f"ibias_rel_c{case}"] == -1
+    assert fig["ibias_min_ua"] == -1 and fig["ibias_min_rel"] == -1
+    assert fig["vref_err_pct"] == 999
+
+
+def test_startup_no_nominal_fails():
+    # Without the enabled operating point no ratio or VREF figure may be printed.
+    print("startup without its nominal operating point", flush=True)
+    fig, out, rc = run_bench("startup.sp", "startup_currents.sp",
+                             startup_params(START_FRACTIONS, stop_case=0, stop_t=0))
+    assert failed(out, rc)
+    assert not {"ibias_nom_ua", "ibias_min_rel", "vref_err_pct"} & set(fig)
+
+
+# the bench's own sources and drives; its reading sources and instances come from the stand-in
+START_BENCH = {"vdd", "rtie", "ven", "ren", "vtrim2", "rtrim2", "rtrim1", "rtrim0"}
+
+
+@pytest.mark.parametrize("old,new", [("vi5 ni5 0 0", "ri5 ni5 0 1k"), ("VREF 0", "VREFX 0")],
+                         ids=["no-IB5-reading", "no-VREF"])
+def test_startup_missing_quantity_fails(old, new):
+    # A current or VREF that cannot be read: every case reads -1, never a stale value.
+    print(f"startup with {old!r} replaced", flush=True)
+    fig, out, rc = run_edited("startup.sp", "startup_currents.sp", old, new, startup_params(START_FRACTIONS),
+                              keep=START_BENCH)
+    assert failed(out, rc)
+    for case in (1, 2, 3):
+        assert fig[f"ibias_c{case}_ua"] == -1
+    assert fig["ibias_min_ua"] == -1
+    assert fig.get("ibias_min_rel", -1) == -1
 
 
 # ---- stb: phase margin and crossover of two known two-pole loops ----

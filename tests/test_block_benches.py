@@ -14,6 +14,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from test_bench_measures import CASES, FIGURE, SPICEINIT, failed, run_bench
@@ -74,21 +75,38 @@ def least_device(out):
     return m and m.group(1)
 
 
-# ---- bias_dc: outputs, VREF, supply, settling, trim ----
+# ---- bias_dc: outputs, VREF, supply rejection, margins, settling, trim ----
 
 BIAS = dict(ibs=2.0e-6, ib5=2.2e-6, ib3=1.8e-6, ibh=2.5e-6, taus=0.2e-6, tau5=0.3e-6, tau3=0.25e-6,
-            tauh=0.35e-6, vref_level=1.55, icell=9e-6, ioff=25e-9, trim_step=0.07, stop_code=-1)
+            tauh=0.35e-6, tauv=0.8e-6, vref_level=1.55, vref_step=0.04, icell=9e-6, ioff=25e-9,
+            trim_step=0.07, psr_a=0.02, psr_fp=50e3, psr_hp=0, vd_first=1.0, vd_last=1.0,
+            vd_rest=1.0, stop_code=-1, stop_t=0)
 # EN crosses VDD/2 half way up its 10 ns edge (1 kohm into the stand-in's 1 Mohm)
 EN_EDGE_US = 0.005 * 1.001
+# the bench's ripple sweep: 100 points a decade from 1 kHz to 2 MHz, evenly on log f, both ends
+PSR_F = 1e3 * 2000 ** (np.arange(331) / 330)
+
+
+def psr_db(params, f):
+    """The stand-in's VREF ripple, in dB of VDD's, at F."""
+    x = f / params["psr_fp"]
+    gain = params["psr_a"] * (x if params["psr_hp"] else 1) / math.sqrt(1 + x * x)
+    return 20 * math.log10(gain)
+
+
+def nearest(f):
+    return PSR_F[int(np.argmin(abs(np.log10(PSR_F / f))))]
 
 
 @pytest.mark.parametrize("change", [
-    dict(taus=0.6e-6),  # the slowest output first in the bench's list (IB_SPLIT)
-    dict(tauh=0.5e-6, ibs=1.6e-6, ib5=2.4e-6, ib3=2.1e-6, ibh=1.9e-6, vref_level=1.41,
-         icell=12e-6, ioff=80e-9, trim_step=-0.05),  # the slowest last (IB_HPSUM)
-], ids=["slowest-first", "slowest-last"])
+    dict(taus=0.6e-6, vd_first=0.35),  # slowest output and least margin first (IB_SPLIT, MN1)
+    dict(tauh=0.5e-6, ibs=1.6e-6, ib5=2.4e-6, ib3=2.1e-6, ibh=1.9e-6, vref_level=1.41, tauv=2.5e-6,
+         vref_step=-0.03, icell=12e-6, ioff=80e-9, trim_step=-0.05, psr_hp=1, psr_a=0.005,
+         psr_fp=300e3, vd_last=0.45),  # slowest and least margin last (IB_HPSUM, MNV)
+], ids=["worst-first", "worst-last"])
 def test_bias_known_outputs(change):
     params = dict(BIAS, **change)
+    print("bias_dc on its stand-in:", change, flush=True)
     fig, out, rc = run_bench("blocks/bias_dc.sp", "bias_outputs.sp", params)
     assert not failed(out, rc), out[-2000:]
     outputs = {"ib_split_ua": "ibs", "ib5_ua": "ib5", "ib3_ua": "ib3", "ib_hpsum_ua": "ibh"}
@@ -103,27 +121,61 @@ def test_bias_known_outputs(change):
     slowest = max(params["taus"], params["tau5"], params["tau3"], params["tauh"])
     settle = EN_EDGE_US + slowest * 1e6 * LN100
     assert settle - 0.006 < fig["bias_settle_us"] <= settle + 0.001
-    assert fig["trim_011_rel"] == pytest.approx(1 - params["trim_step"], abs=1e-3)
-    assert fig["trim_101_rel"] == pytest.approx(1 + params["trim_step"], abs=1e-3)
+    settle_v = EN_EDGE_US + params["tauv"] * 1e6 * LN100
+    assert settle_v - 0.006 < fig["vref_settle_us"] <= settle_v + 0.001
+    assert fig["trim_011_rel"] == pytest.approx(1 - params["trim_step"], abs=1e-4)
+    assert fig["trim_101_rel"] == pytest.approx(1 + params["trim_step"], abs=1e-4)
+    assert fig["vref_000_v"] == pytest.approx(params["vref_level"] - 4 * params["vref_step"], abs=1e-4)
+    assert fig["vref_111_v"] == pytest.approx(params["vref_level"] + 3 * params["vref_step"], abs=1e-4)
+    # VREF's ripple at the sweep points nearest each frequency, and its worst over the sweep
+    for name, f in [("1k", 1e3), ("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("2m", 2e6)]:
+        assert fig[f"vref_psr_{name}_db"] == pytest.approx(psr_db(params, nearest(f)), abs=0.01)
+    worst_f = 2e6 if params["psr_hp"] else 1e3
+    assert fig["vref_psr_db"] == pytest.approx(psr_db(params, worst_f), abs=0.01)
+    assert fig["vref_psr_khz"] == pytest.approx(worst_f / 1e3, rel=1e-6)
+    # the least margin: the device set low, |Vds| less its Vdsat
+    low = "first" if params["vd_first"] < params["vd_rest"] else "last"
+    kind, device = ("n", "xmn1") if low == "first" else ("n", "xmnv")
+    vds = params[f"vd_{low}"]
+    assert fig["sat_margin_mv"] == pytest.approx((vds - vdss([(kind, vds)])[0]) * 1e3, abs=0.5)
+    assert least_device(out) == f"{device}.nsg13_hv_nmos"
     assert fig["sim_ok"] == 1
 
 
 def test_bias_missing_output_fails():
     # A stand-in without IB5: the bench's instance no longer fits, and nothing may be printed.
+    print("bias_dc without IB5", flush=True)
     fig, out, rc = run_edited("blocks/bias_dc.sp", "bias_outputs.sp", "IB_SPLIT IB5 IB3", "IB_SPLIT IB3",
                               BIAS)
     assert failed(out, rc)
     assert not fig
 
 
-@pytest.mark.parametrize("code,lost",
-                         [(4, "ib_split_ua"), (3, "trim_011_rel"), (5, "trim_101_rel")])
-def test_bias_short_run_fails(code, lost):
-    # The run at one code stops at 5 us: sim_ok must say so, and that run's figure is not printed.
-    fig, out, rc = run_bench("blocks/bias_dc.sp", "bias_outputs.sp", dict(BIAS, stop_code=code))
+def test_bias_missing_device_fails():
+    # A device of the margin list missing: no margin may be printed.
+    print("bias_dc without MNV", flush=True)
+    fig, out, rc = run_edited("blocks/bias_dc.sp", "bias_outputs.sp", "xmnv dlast", "*xmnv dlast", BIAS)
+    assert failed(out, rc)
+    assert "sat_margin_mv" not in fig
+
+
+@pytest.mark.parametrize("code,stop_t,lost", [
+    (4, 0, {"ib_split_ua", "vref_v", "sat_margin_mv", "bias_settle_us", "trim_011_rel"}),
+    (4, 5e-6, {"bias_settle_us", "vref_settle_us", "idd_off_na"}),
+    (3, 0, {"trim_011_rel"}),
+    (5, 0, {"trim_101_rel"}),
+    (0, 0, {"vref_000_v"}),
+    (7, 0, {"vref_111_v"}),
+], ids=["op-100", "tran-100", "op-011", "op-101", "op-000", "op-111"])
+def test_bias_failed_run(code, stop_t, lost):
+    # The run at one code has no solution (its operating point, or the transient from 5 us on):
+    # sim_ok must say so, and none of that run's figures may be printed.
+    print(f"bias_dc with the run at code {code} failing from {stop_t} s", flush=True)
+    fig, out, rc = run_bench("blocks/bias_dc.sp", "bias_outputs.sp",
+                             dict(BIAS, stop_code=code, stop_t=stop_t))
     assert failed(out, rc)
     assert fig["sim_ok"] == 0
-    assert lost not in fig
+    assert not lost & set(fig)
 
 
 # ---- split_dc: IN level, output DC, copy gains, input resistance, sweep worsts, power-down ----
