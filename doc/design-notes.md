@@ -103,6 +103,69 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   sources over too short a time for the start-up circuit's kick. Fix: the configuration's
   `optran 1 1 1 100n 60u 20u` ramps the supplies over 20 µs and runs 60 µs.
 
+- **The operating point only through the transient fallback.** Symptom: with khn_core from its
+  schematic, `signoff sim signoff/khn_biquad.toml ac --corner tt --samples 30 --schematic -j 2`
+  on commit b52c16b reached the operating point of all 31 runs only by ngspice's transient
+  fallback (dynamic gmin, true gmin and source stepping failed), and in 14 of the 30 samples the
+  .ac analysis's own operating point then failed ("Transient op failed, timestep too small",
+  every node of khn_bias at -nan); sample 7 printed an f0 of 2874 kHz. Cause: gmin stepping puts a
+  conductance on every node and lowers it step by step, and the divider VREF (0.8 MΩ, 66 units in
+  a chain) stayed far below its level while the bias core and the OTAs were already biased. With
+  30 nS on every node (`.option gshunt=3e-8` on the nominal run's deck) VREF read 0.30 V, NG 0.98 V, X1
+  0.29 V and X2 2.65 V. Below about 0.6 V of VREF the KHN loop has a second, latched state
+  (khn_ota5 cut off, X2 floating high, khn_ota3 pulling X1 low): a DC sweep of an ideal VREF from
+  0 V up gives X1 = 0.65 V at VREF = 0.2 V, from 1.6 V down 0.20 V. The stepping follows the
+  latched state and fails where it ends. With an ideal VREF source, or with khn_ota5's INN on an
+  ideal source, dynamic gmin stepping converged; a divider of two long resistors still failed,
+  and so did a VREF fed from the bias but drawn as 59 short rppd units (at 100 nS a node, VREF
+  0.81 V, X1 0.55 V, X2 2.35 V). Fix: VREF from a copy of the bias current into a Vgs multiplier,
+  each of its three resistors one long rppd, so that VREF rises with the bias currents under the
+  stepping (1.71 V at 100 nS a node). The same command on the cells of b52c16b with khn_bias of
+  commit cc4d728 reaches both operating points of all 31 runs by dynamic gmin stepping, from the
+  schematic and, after `make layout`, from the layout (1 min 38 s against 10 min 9 s); without the
+  configuration's `optran` line the 31 runs and ac, supply, wake, ping and startup at tt, slow and
+  fast converge the same way, with the same figures.
+- **The zero-current state was an operating point.** Symptom: khn_bias alone with diode loads at
+  fs, −40 °C, 3.6 V (a characterisation deck with the configuration's options): gmin and source
+  stepping failed, and the transient fallback, with its 20 µs supply ramp, ended with every copy
+  of the bias current near zero. Cause: the start-up node ST has no DC path while the
+  core is off (it is lifted only through CS), so the zero state is a DC solution. Fix: a static
+  pull-up MSU with its gate on VREF under two PMOS diodes: 0.2 to 59 nA while VREF is at VSS,
+  against pA of leakage, and about 1 nA at most once VREF is up, so that MS2A/MS2B, which then
+  hold ST low, stay under the margins bench's 10 nA.
+- **VREF spread over the crossings.** Symptom: a diode plus I·R, with any of 20 NMOS diode sizes
+  from 0.5u/2u to 8u/20u and the resistor set for 1.55 V at tt, spans 1.48 to 1.66 V at the
+  corners but at best 1.34 to 1.84 V over the crossings (characterisation decks of khn_bias at each
+  corner). Cause: I·R goes as 1/(K·R); in this kit ss raises Vth and lowers K, so both terms rise
+  together, and bcs passives raise I·R further; only temperature moves them apart. Between ss with
+  bcs passives and ff with wcs passives at 85 °C each term moves by about ±9 to 10 %, against the ±9.7 %
+  that 1.4 to 1.7 V allows. Fix: a Vgs multiplier (1.8 Vgs of a 2u/2u NMOS at 0.5 µA) plus I·R =
+  0.33 V, the best mix found (a search over the multiplier's ratio, its current and the I·R term):
+  1.398 to 1.699 V over the corners and crossings. The crossing ff, wcs, 85 °C, 3.0 V stays
+  1.7 mV under 1.4 V (bias_dc, the runs of doc/blocks.md).
+- **BP noise with a 1 pF VREF capacitor.** Symptom: 4.29 nA at tt with CV at 1 pF, against 3.74 nA
+  with the divider (noise bench). Cause: the copy carries the bias core's current noise, and VREF
+  moves by about 0.4 V per unit of relative current change, so the core's noise reaches both
+  OTAs' INN. Above VREF's pole the noise goes as 1/(ωC) whatever VREF's impedance, so more current
+  does not help: a 4 µA copy with the resistors quartered read 4.60 nA with 3 pF. Fix: CV 3.49 pF:
+  3.65, 2.99 and 4.38 nA at tt, slow and fast against 3.74, 3.07 and 4.48 nA with the divider
+  (`signoff sim signoff/khn_biquad.toml noise --corner tt,slow,fast --samples 0` on the cells of
+  b52c16b, with and without khn_bias of cc4d728).
+- **VREF 17 µs late after EN at slow.** Symptom: with CV at 3 pF, VREF came within 1 % of its
+  level about 17 µs after EN at slow (bias_dc's deck with VREF sampled). Cause: only the 1 µA copy
+  charged CV, and the multiplier's resistors took part of it. Fix: MSV precharges VREF from the
+  start-up kick to about ST − Vth within 0.1 µs, and CS doubled to 0.30 pF lifts ST to 2.7 to
+  2.9 V: 2.38, 8.36 and 3.51 µs at tt, slow and fast (bias_dc); the wake bench reads 8.43, 10.44
+  and 7.99 µs on the same cells.
+- **Mirror devices 77 mV into saturation at slow.** Symptom: MP1, MP2 and every PMOS copy 77 mV,
+  the MN2 units 92 mV, at slow (operating point of a characterisation deck). Cause: the cascode
+  biases left about 0.4 V across the mirror devices, too little at ss and −40 °C. Fix: MP7 1u/25u
+  (PC at VDD − 1.59 V) and MN5 1u/48u (NC at 1.33 V): least margin 155, 130 and 121 mV at tt,
+  slow and fast (MN2A, MP2, MN3) and 197 mV at ss, 85 °C, 3.0 V (bias_dc).
+- **bias_dc read VREF before it had settled.** Symptom: vref_v 1.343 V at slow, where VREF ends at
+  1.580 V. Cause: the figure was the mean over 10 to 12 µs after a 1 µs EN edge. Fix: every final
+  value comes from the enabled operating point, and settling is judged against it over 30 µs.
+
 ## khn_split
 
 - **Regulation loop latched off at the first operating point.** Cause: the PMOS level shift has
