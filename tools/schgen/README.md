@@ -13,7 +13,7 @@ Generators for the xschem leaf-cell schematics that are written from a device ta
 Run from the repository root:
 
     make schematics                     # all cells in SCHGEN_CELLS (Makefile)
-    python3 tools/schgen/khn_bias.py    # one cell; khn_bias.py [LU [LD]], khn_ota5.py [K]
+    python3 tools/schgen/khn_bias.py    # one cell; khn_bias.py [LU], khn_ota5.py [K]
     make netlists                       # then render the SPICE netlists
 
 Edit the table, never the generated `.sch`. The `.sch` files are committed, so
