@@ -110,7 +110,9 @@ foreach case 1 2 3
     alterparam ramp=1
     alterparam vlow=0
     set tstop = 1.05m
-    set tstep = 0.1u
+    * at most 20 ns a step: with 0.1 us, ngspice stopped 476 us into the ramp at slow
+    * (timestep too small, the supply at 1.43 V)
+    set tstep = 20n
   end
   if $case eq 2
     alterparam ramp=0
