@@ -3,14 +3,15 @@
 A current-mode OTA-C KHN biquad for IHP SG13G2 (sg13_hv MOS only, one supply of 3.0 to 3.6 V,
 −40 to 85 °C): a duty-cycled 500 kHz, Q = 2 band-pass and high-pass channel filter for an
 ultrasonic ranging chip, enabled only for each ping. A regulated common-gate splitter takes the
-sensor's current; a four-output and a three-output OTA with two grounded capacitors make the KHN
-loop; the high-pass output is the sum HP = Iin − I_LP − I_BP, taken on a summing node held at
-VREF. Its main figure is the HP rejection at 5 kHz under mirror mismatch, won with cascoded output
-mirrors whose matched pairs (the splitter's two copies, the three-output OTA's feedback and HP
-outputs) are interleaved common-centroid unit devices with dummies. C1 and C2 are each half
-cap_cmim and half sg13_hv NMOS gate capacitance in the ratio 4:1, so that the MIM and the gate
-oxide spread partly cancel across the corners. A constant-gm bias on rppd sets gm ∝ 1/R, with
-start-up, power-down and a 3-bit f0 trim. Every output carries −Isig·H(s) (the splitter
+sensor's current; a three-output and a two-output OTA with two grounded capacitors make the KHN
+loop, with cascoded output mirrors. The high-pass output is C1's own current: C1 runs from X1 to
+its lower plate C1B, which khn_hpsum holds at VREF with a regulated common gate and passes on to
+HP. KCL on X1 makes that current Iin − I_LP − I_BP exactly, whatever the mirrors' gains, so the
+main figure, the HP rejection at 5 kHz under mirror mismatch, is the ideal (f/f0)² term in every
+sample; a mirror error moves f0, Q or HP's gain, not its rejection. C1 is cap_cmim; C2 is half
+cap_cmim and half sg13_hv NMOS gate capacitance, so that BP(5k), which gm2/C2 alone sets, spreads
+less across the corners. A constant-gm bias on rppd sets gm ∝ 1/R, with start-up, power-down, a
+3-bit f0 trim and a VREF referred to VSS. Every output carries −Isig·H(s) (the splitter
 inverts); gains are stated in magnitude. The requirement is the khn_biquad specification; the
 design follows its architecture. doc/datasheet.md is the user guide: pins, enabling, trim,
 results and curves.
@@ -21,19 +22,18 @@ results and curves.
  Isig || 1 MΩ || 2 pF (sensor)
    │
    IN ─► khn_split ─OUT1 (−Iin)─► X1 ─┬─► khn_ota5 ─O_INT (+)─► X2 ─┬─► khn_ota3 ─O_LP (+)─► LP
-             │                     C1 ┴     ├─O_FB (−)─► X1       C2 ┴     ├─O_FB (−)─► X1
-             │                              ├─O_BP (+)─► BP                └─O_HP (−)─► XHP
-             │                              └─O_HP (−)─► XHP
-             └─OUT2 (−Iin)─► XHP ─► khn_hpsum ─► HP = Iin − I_LP − I_BP   (all × −1)
+                                      │     ├─O_FB (−)─► X1       C2 ┴     └─O_FB (−)─► X1
+                                   C1 ┴     └─O_BP (+)─► BP
+                                      C1B ─► khn_hpsum (C1B held at VREF) ─► HP = i(C1) = Iin − I_LP − I_BP   (all × −1)
  EN, TRIM2..0 ─► khn_bias ─► IB_SPLIT, IB5, IB3, IB_HPSUM (2 µA each), VREF, PD/PDB ─► every block
- khn_core = khn_ota5 + khn_ota3 + C1 (8 units) + C2 (2 units), drawn in layout/khn_core.tcl
+ khn_core = khn_ota5 + khn_ota3 + C1 (8 MIM units) + C2 (1 MIM and 1 MOS unit), drawn in layout/khn_core.tcl
 ```
 
 | Cell | Source | What it is |
 |---|---|---|
 | khn_biquad | spice/khn_biquad.spice | top level: VDD VSS EN TRIM2 TRIM1 TRIM0 IN LP BP HP |
 | khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 55 631 µm² (the area row of signoff/khn_core.toml, CI on commit 4a5461e) |
-| khn_split, khn_ota5, khn_ota3, khn_bias | xschem/CELL.sch | leaf cells; each is generated from its device table in tools/schgen/CELL.py, which carries the reason for every size |
+| khn_split, khn_ota5, khn_ota3, khn_bias | xschem/CELL.sch | leaf cells; each is typed out by tools/schgen/CELL.py from its device table, which carries the reason for every size |
 | khn_hpsum | xschem/khn_hpsum.sch | leaf cell drawn in xschem with its topology in wires and the reason for each size beside its device |
 
 `make netlists` renders the schematics and prints each cell's device count: 373 instances in all,
