@@ -68,7 +68,9 @@ blocks: netlists layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout:
+	rm -f build/gds/khn_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/khn_core.tcl
+	@test -s build/gds/khn_core.gds || { echo "layout: build/gds/khn_core.gds was not written"; exit 1; }
 # the sign-off of the drawn core reads its GDS
 check: layout
 

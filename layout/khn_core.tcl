@@ -419,7 +419,8 @@ set bottom_edge [expr {$cy - $hl - $cap_bot_out - $bus_gap - 2.25}]
 set top_y [expr {$py2 + $ring_w / 2}]
 foreach n $spine_nets {
     set xs [dict get $spine_x $n]
-    set ys [dict get $spine_y $n]
+    # a port that nothing inside reaches is a stub at the top edge
+    set ys [expr {[dict exists $spine_y $n] ? [dict get $spine_y $n] : [list [expr {$py2 - 2.0}]]}]
     set w [expr {$n in {VDD VSS} ? $supply_w : $spine_w}]
     set cap [expr {$n in {VDD VSS} ? 0.6 : 0.3}]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $cap}]
