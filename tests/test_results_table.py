@@ -66,3 +66,12 @@ def test_missing_report_file_fails(tmp_path, capsys):
     config.write_text('[[spec]]\nname = "gain"\nabout = "Gain"\nfigure = "ac.gain_db"\nmax = 1\n')
     assert results_table.main(['results_table.py', str(tmp_path / 'absent.json'), str(config)]) == 1
     print('missing report:', capsys.readouterr().err.strip())
+
+
+def test_pending_row_with_a_figure_is_shown_missed_with_it():
+    # a measured row on the pending list keeps its figures; one with no figure reads not measured
+    r = report(q_status='fail', q_text='2.3 (at least 1.8, at most 2.2) at fast; 3 values from 1.9 to 2.3, 1 outside')
+    r['checks']['spec']['items'][1]['pending'] = 'unmet own row: slow mirrors'
+    line = results_table.table(r, ROWS).splitlines()[3]
+    assert line == ('| Quality factor | at least 1.8, at most 2.2 | 1.9 to 2.3 (3 runs) | 2.3 at fast '
+                    '| missed (pending) | transistors |')

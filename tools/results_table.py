@@ -53,10 +53,13 @@ def table(report, rows):
     for row in rows:
         name = row['name']
         if name in items and items[name]['status'] == 'fail' and 'pending' in items[name]:
-            lines.append(f"| {row['about']} | {limit_of(row)} | — | — | not measured: "
-                         f"{items[name]['pending'].split(':')[0]} | {source(row)} |")
-            continue
-        if name in items:
+            if not ITEM.match(items[name]['text']):
+                lines.append(f"| {row['about']} | {limit_of(row)} | — | — | not measured: "
+                             f"{items[name]['pending'].split(':')[0]} | {source(row)} |")
+                continue
+            status = 'missed (pending)'
+            figure = parse(items[name]['text'])
+        elif name in items:
             status = {'pass': 'met', 'fail': 'MISSED'}.get(items[name]['status'])
             if status is None:
                 raise Unreadable(f'{name}: status {items[name]["status"]!r}')
