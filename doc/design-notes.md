@@ -73,6 +73,13 @@ One note per design failure met: symptom, cause, fix. Figures name the run that 
   in a circuit of about 600; inner devices shared one name. Cause: ngspice's `show` prints each
   device name in a fixed column. Fix: tools/margins.py builds each device's full name from the
   netlist's hierarchy and reads vds, vdss, vgs and ids one device at a time.
+- **The start-up ramp stopped at slow.** Symptom: startup gave no figure at slow, "timestep too
+  small" 476 µs into the 1 ms supply ramp (1.43 V), with the new khn_hpsum and khn_split as loads.
+  Fix: the ramp case steps at most 20 ns (0.1 µs before); the case takes about 7 minutes at slow.
+- **A planted slip that left the layout unbuilt.** Symptom: the fault with C1's plate on VSS
+  passed unnoticed; the layout script had stopped on the C1B spine, which nothing reached, and
+  the run used the GDS already there. Fix: a port that nothing inside reaches is a stub at the top
+  edge, and `make layout` deletes the GDS first and fails when Magic writes none.
 
 ## Model
 
@@ -478,6 +485,44 @@ of the margins bench on the schematics at tt, slow, fast and ss, typical passive
   behind its decoupling); the loop carries VREF's ripple onto X1, and C1's charging current
   reaches BP and HP, largest near f0. Fix: none yet in this circuit; it needs VREF referenced
   to VSS and the gates of the PMOS cascodes on X1 decoupled to VSS.
+
+The notes below are from the change to HP from C1's own current, with khn_core extracted; psrr
+figures are `signoff sim signoff/khn_biquad.toml psrr --corner tt,slow,fast`.
+
+- **HP and BP carried VDD ripple through the core's wiring.** Symptom: with the reworked splitter
+  and the VREF referred to VSS, the psrr bench read HP 0.65 to 0.76 µA/V and BP 0.37 µA/V at
+  2 MHz on the extracted core, against 0.21 and 0.12 from the schematics. Cause, from runs with
+  the extracted wiring capacitors removed group by group (all of them: HP 0.09, BP 0.10 µA/V):
+  the signal spines ran over the n-well, which is VDD (X1 to VDD 10.4 fF); OTA3's VGX, the gate
+  of MX, had wiring to VSS-referred nets, so MX's Vsg carried the ripple into both of its
+  diodes, which cancel at O_FB only at low frequency; OTA5's IB5 ran beside DA (5.5 fF), so the
+  tail carried the ripple as a common-mode current that O_BP does not cancel; the VCN nodes ran
+  beside the PMOS cascode biases (0.17 V/V at 2 MHz). Fix: the n-well stops short of the spines,
+  VGX is held to VDD by a PMOS gate (0.35 pF), both VCN nodes are held to VSS by NMOS gates
+  (0.9 pF), and IB5 and IB3 are quiet nets whose tracks lie at the channel's foot, a pitch from
+  the others: BP 0.135 to 0.194 µA/V (met), HP 0.33 to 0.39 µA/V at tt, slow and fast.
+- **HP's supply rejection near f0 still 0.33 to 0.39 µA/V.** Symptom: the psrr_hp row (at most
+  0.2 µA/V) missed after the three attempts above (the splitter, VREF, the core's wiring).
+  Cause, from the same kind of runs at 500 kHz, tt: VREF's 0.43 % of ripple reaches C1 through
+  C1B, which khn_hpsum holds at VREF (an ideal VREF: 0.32 to 0.21 µA/V); the P diode nodes DA and
+  DB of each OTA have unequal wiring to VSS-referred nets, so the ripple they take in is not
+  common to the outputs (about 0.1 µA/V); the splitter's IN carries 6 mV/V into the sensor's
+  2 pF (about 0.08 µA/V). A spine order that gave DA and DB alike neighbours made it worse (0.45
+  µA/V), because the tracks in the rows dominate. Not fixed: the row stays on the pending list.
+- **BP's THD at slow −38.1 dB.** Symptom: thd at each corner's own f0 (−40.5 dB at tt, where the
+  specification's stretch row is met). Cause: the second harmonic (11.4 nA against 946 nA at
+  slow) from the unbalanced O_BP output, whose NMOS copy has no cascode under the load diode's
+  swing, and from OTA3's added-DC device MX. A trial that balanced O_BP on a DC source of its own
+  and took MX out reached −42.6 dB at slow, but raised BP's supply ripple to 0.31 to 0.38 µA/V
+  (the DC source's gate, filtered to VDD, ran beside VSS-referred nets), against the met 0.2
+  µA/V row; it was not taken. The own every-corner stretch row stays on the pending list.
+- **Operating points in power-down by the transient fallback.** Symptom: signoff notes that the
+  supply, ping and startup benches, which start with EN low, reach their first operating point
+  only by ngspice's transient fallback at some corners and seeds. Cause: in power-down the nodes
+  between two off devices (the splitter's common-gate cascode node, khn_hpsum's source cascode
+  node) are defined only by junction leakage, and with gmin at 1e-15 S gmin and source stepping
+  fail. The benches run 20 µs or more before they read a figure, and the enabled operating
+  point of every seed converges by gmin stepping. Not changed.
 
 ## khn_core layout
 
