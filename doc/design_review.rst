@@ -4,14 +4,21 @@ khn_biquad design review
 Every finding of the reviews, one row each: R1 to R10 from the review of the architecture, S1
 and S2 from the second review of the plan, D1 to D12 from the review of the first cut, C1 and C2
 from the block benches at the crossings, V1 to V4 from a reading of the netlists' device tables,
-the benches, the layout script, the tests and the documents after the model was added. The last column names the row, test or run that shows
-the case closed, with its figure.
+the benches, the layout script, the tests and the documents after the model was added, E1 to E15
+from the review of the drawn core, and H1 to H5 from the review of the change to HP from C1's own
+current. The last column names the row, test or run that shows the case closed, with its figure.
 
-Runs: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit b4f62bf, the whole circuit
-with khn_core drawn and extracted and the other blocks from their schematics; 30 fixed-seed
-mismatch samples at tt. "Block run" is ``signoff sim signoff/khn_biquad.toml split_dc ota3_ac
-ota5_ac --corner tt --samples 30`` on the same commit (schematics). "Crossings" is ``make
-crossings`` on commit bed8339 (doc/crossings.md; its "local changes" were edits under doc/ only). Test names are in tests/.
+Runs of rows R1 to V4: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit b4f62bf,
+the whole circuit with khn_core drawn and extracted and the other blocks from their schematics;
+30 fixed-seed mismatch samples at tt. "Block run" is ``signoff sim signoff/khn_biquad.toml
+split_dc ota3_ac ota5_ac --corner tt --samples 30`` on the same commit (schematics). "Crossings"
+is ``make crossings`` on commit bed8339. Those rows record the design as it was then: the
+splitter's OUT2, the OTAs' HP copies and their matched arrays have since left it.
+
+Runs of rows E1 to H5: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit 5b27252
+(HP from C1's own current), and "crossings" is ``make crossings`` on commit c94bc73, whose circuit
+and layout are those of 5b27252 (doc/crossings.md). signoff/khn_core.toml is run on the same
+commit. Test names are in tests/.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +229,135 @@ crossings`` on commit bed8339 (doc/crossings.md; its "local changes" were edits 
      - low
      - Each names its run; O_BP's DC is 2.1 µA at tt, not 2.4.
      - README, doc/datasheet.md, doc/blocks.md.
+   * - E1
+     - The 'tool:' row core_bp_f0 was not true: core_ac held khn_bias and khn_hpsum, which have no
+       layout, so signoff rightly held the row to the schematic.
+     - medium
+     - core_ac holds khn_core alone between ideal sources: IB5, IB3 and VREF at each corner's
+       own values (corner params), C1B held at VREF; the row left the pending list.
+     - signoff/khn_core.toml ends SIGNOFF PASS (DRC, LVS, extraction, core_bp_f0, area, the
+       planted layout slip): f0 502.0, 434.9 and 587.0 kHz (Q 1.96, 1.94, 1.97) kHz at tt, slow, fast on the extracted core.
+   * - E2
+     - ``make main`` failed on a fresh clone: it needed the core's GDS but depended on the
+       netlists only.
+     - high
+     - main, blocks and crossings depend on layout as well, as statistics and datasheet did.
+     - ``make main`` on a fresh clone with an empty HOME (it printed bp_f0_khz and the other figures of the ac bench; the command is in the README).
+   * - E3
+     - HP(5k) under mismatch was set by khn_ota3's output copies: −46.54 dB in the worst of 30.
+     - high
+     - HP is C1's own current: khn_hpsum holds C1's lower plate C1B at VREF and passes its
+       current; OUT2, both O_HP outputs and OTA3's matched arrays left the design.
+     - Rows hp_5k_mismatch and hp_5k_mismatch_stretch, full run: −80.29 to −78.82 dB dB over 30 samples
+       (at most −40 and −50).
+   * - E4
+     - Saturation margins under 100 mV at ss, 85 °C, 3.0 V: OTA tails 27 mV, khn_hpsum's replica
+       sink in triode, the splitter's sinks 48 mV; the block benches fed 2 µA and 1.5 V.
+     - high
+     - OTA IB diodes, tails and IB-fed sinks four times wider; the OTAs' cascode biases moved;
+       the splitter's bias units at W/L 8; khn_bias's cascode biases moved; every block bench
+       takes IB and VREF from khn_bias; a margins bench over every MOS of the whole circuit.
+     - Row sat_margin, full run: 107.8 to 111.4 mV at tt, slow and fast (at least 100); crossings:
+       97.5 mV at ff, wcs, 85 °C, 3.0 V and 11.3 mV (khn_ota3's replica sink MXS) at ss, bcs, 85 °C, 3.0 V, listed as crossing_margins mV.
+   * - E5
+     - VREF ran beside BP on Metal4 (0.3 µm over 113 µm); CV was about 1 pF against the 3 pF of
+       its comment.
+     - medium
+     - The VREF spine 2.4 µm from its neighbours and its tracks kept apart at the channel's foot;
+       CV 3.49 pF as drawn, its comment saying so.
+     - Extracted core: VREF to BP 2.4 (18.7 before) fF. bias_dc (CV in the device table).
+   * - E6
+     - The matched arrays were one-axis and their members not alike.
+     - medium
+     - The F/H arrays left with HP's copies; each input pair is a cross-coupled quad over two
+       rows (A B above B A), equal centroids and moments in both axes.
+     - layout/khn_core.tcl; signoff/khn_core.toml LVS; row x2_offset_mismatch, full run:
+       −18.6 to +26.0 mV (at most ±60).
+   * - E7
+     - Each supply rail hung on one Via2 and one Via3.
+     - medium
+     - 2 × 2 cuts of Via2 and of Via3 where each supply spine meets a rail; VDD and VSS spines
+       2 µm wide.
+     - signoff/khn_core.toml DRC and LVS.
+   * - E8
+     - wake's final value was a window mean: a slow tail passed.
+     - high
+     - Final values from the enabled operating point, ±1 %.
+     - test_wake_slow_tail_fails; row wake, full run: 7.53 to 11.61 µs (at most 20).
+   * - E9
+     - thd drove 494 kHz at every corner (f0 445.7 kHz at slow).
+     - medium
+     - thd measures the corner's f0 first and drives it.
+     - test_thd_* (resonator stand-in at 380 and 620 kHz); row thd_bp_all, full run: −40.51 at tt, −38.07 at slow, −43.08 at fast
+       dB (stretch; slow listed in pending).
+   * - E10
+     - The start-up floor (0.5 µA) passed a bias at half current.
+     - medium
+     - startup prints each output over its enabled operating point and VREF's error; rows at
+       80 % and 1 %.
+     - Rows startup_floor and startup_vref, full run: each bias output at 1.000 of its enabled operating point at the end of every case, VREF within 0.063 %.
+   * - E11
+     - The model printed closed forms that did not describe the design.
+     - medium
+     - The model's nodal equations follow the new loop (C1 from X1 to C1B, khn_hpsum's input
+       admittance and gain); its HP terms and the closed forms with the loop lag are the next
+       step of the model.
+     - Rows model_f0, model_q, model_bp_5k, model_hp_5k, model_noise, full run: f0 within 0.13 %, Q 0.07 %, BP(5k) 0.021 dB, HP(5k) 0.030 dB, noise 2.3 %.
+   * - E12
+     - VREF followed VDD (31/66 of it).
+     - high
+     - VREF is 1.8 Vgs of an NMOS multiplier plus 0.33 V across an rppd, fed by a cascoded copy of
+       the bias, decoupled by CV.
+     - bias_dc: VREF 1.529, 1.580, 1.501 V at tt, slow, fast, −40.8 dB of VDD ripple at worst;
+       row psrr_bp, full run: 0.135 to 0.194 µA/V (at most 0.2).
+   * - E13
+     - The documents lagged the design.
+     - low
+     - README's results from the final run on the head; the datasheet's completion is the next
+       step of the documents.
+     - README, Results.
+   * - E14
+     - noise.sp promised bp_gain_f0_db and never printed it; stale comments.
+     - low
+     - noise prints bp_gain_f0_db from an .ac run; khn_core.spice and the model decks corrected.
+     - test_noise_*.
+   * - E15
+     - With khn_core from its schematic, 14 of 30 seeds failed the operating point.
+     - high
+     - Cause: gmin stepping held the divider VREF down while the OTAs were biased, and the KHN
+       loop has a second state below about 0.6 V of VREF; the start-up node had no DC path. VREF
+       is fed from the bias, and the start-up node has a weak static pull-up.
+     - ``signoff sim signoff/khn_biquad.toml ac --corner tt --samples 30 --schematic``: all 31 runs reach both operating points by dynamic gmin stepping, none by the transient fallback; HP(5k) −80.80 to −79.70 dB. From the layout, the full run's 30 samples: all converge.
+   * - H1
+     - A class-A sense stage inside the BP loop would cut off and distort.
+     - high
+     - khn_hpsum's DC is four times IB (5.6 µA at the lowest bias, against a 2.2 µA HP peak); a
+       regulated common gate holds C1B within 0.17 mV at 2·f0.
+     - hpsum_dc: least current in a 5 µA burst 1.05 µA at slow; C1B error 0.06 to 0.17 mV. Row
+       thd_bp, full run: −40.51 dB at tt (stretch, at most −40).
+   * - H2
+     - A MOS half of C1 would sit out of inversion between X1 and C1B.
+     - medium
+     - C1 all cap_cmim (8 units), C2 keeps its MOS half.
+     - Rows bp_f0 and bp_q, full run: 431.6 to 582.5 kHz, Q 1.963 to 2.001; crossings: f0 414.2 to 606.1 kHz, Q 1.926 to 2.025, BP(5k) −47.50 to −44.70 dB over 14 crossings.
+   * - H3
+     - Band-reject and all-pass from the sensed HP would null poorly.
+     - low
+     - The modes, when built, take OUT2 and BP copies.
+     - Pending row modes_br_ap.
+   * - H4
+     - VDD ripple reached X1 through the PMOS cascodes' Cgd and VREF.
+     - high
+     - VREF referred to VSS; the splitter's cascode gates follow VDD through a decoupled replica
+       diode; OTA3's VGX held to VDD, the VCN nodes held to VSS; the n-well kept clear of the
+       signal spines; row psrr_bp and psrr_hp.
+     - psrr, full run: BP 0.135 to 0.194 µA/V (met), HP 0.335 to 0.388 µA/V (missed; pending
+       psrr_hp with three attempts).
+   * - H5
+     - EN toggling with C1 floating between two pulled-down nodes.
+     - high
+     - In power-down khn_hpsum holds X1, C1B and its common gate's gate at VSS, and releases them
+       only once its own bias has charged a ready node; C1B watched by wake; the sense loop has
+       loop-break ports and a row.
+     - Rows wake (C1B watched) and stab_sense, full run: 76.2 to 79.6° (at least 60); hpsum_dc:
+       release 1.4 to 3.2 µs after PD falls.

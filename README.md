@@ -32,12 +32,12 @@ results and curves.
 | Cell | Source | What it is |
 |---|---|---|
 | khn_biquad | spice/khn_biquad.spice | top level: VDD VSS EN TRIM2 TRIM1 TRIM0 IN LP BP HP |
-| khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 55 631 µm² (the area row of signoff/khn_core.toml, CI on commit 4a5461e) |
+| khn_core | spice/khn_core.spice, layout/khn_core.tcl | both OTAs with C1 and C2; drawn by a Magic Tcl script (`make layout`) on the kit's device generators: 59 863 µm² (the area row of signoff/khn_core.toml, run on commit 5b27252) |
 | khn_split, khn_ota5, khn_ota3, khn_bias | xschem/CELL.sch | leaf cells; each is typed out by tools/schgen/CELL.py from its device table, which carries the reason for every size |
 | khn_hpsum | xschem/khn_hpsum.sch | leaf cell drawn in xschem with its topology in wires and the reason for each size beside its device |
 
-`make netlists` renders the schematics and prints each cell's device count: 373 instances in all,
-khn_ota5 46 MOS (228 fingers), khn_ota3 66 MOS (129 fingers).
+`make netlists` renders the schematics and prints each cell's device count: 319 instances in all,
+khn_ota5 43 MOS (192 fingers), khn_ota3 42 MOS (116 fingers).
 
 Interfaces, bias convention and polarity: doc/blocks.md. Design failures met: doc/design-notes.md.
 Design-review findings and how each is shown: doc/design_review.rst. The crossings of process,
@@ -111,14 +111,16 @@ The stretch rows that are missed stand in signoff/pending with their reasons.
 ## Model
 
 model/ solves the KHN loop's nodal equations on the frequency responses of its blocks (the
-splitter, the extracted core and khn_hpsum, each simulated with khn_bias at the same corner by
-the model bench), so the mirror gains, the output resistances at X1 and X2 and the mirrors'
-excess phase enter as simulated; it prints the closed forms of the paper "Universal Current-Mode
+splitter, the extracted core with C1's lower plate C1B as a node of its own, and khn_hpsum's
+input admittance and gain, each simulated with khn_bias at the same corner by the model bench),
+so the mirror gains, the output resistances at X1 and X2, the mirrors' excess phase and the sense
+stage's input enter as simulated; it prints the closed forms of the paper "Universal Current-Mode
 OTA-C KHN Biquad" (section IV, A and B) beside them, and the BP noise from each block's noise
-density. Its agreement with the transistors is in the rows above; at the 13 crossings
-(doc/crossings.md) it stays within 0.094 % in f0, 0.18 % in Q, 0.056 dB in BP(5k), 0.083 dB in
-HP(5k) and 4.9 % in noise. `make statistics` draws HP(5k) 1000 times from the block mismatch
-runs' sigma and sets it beside 30 transistor samples (doc/statistics.md).
+density. Its agreement with the transistors is in the rows above; at the 14 crossings
+(doc/crossings.md) it stays within 0.13 % in f0, 0.08 % in Q, 0.021 dB in BP(5k), 0.035 dB in
+HP(5k) and 2.5 % in noise. `make statistics` draws HP(5k) 1000 times from the spread of the
+block gains that still move it (khn_hpsum's gain, gm1 and OTA3's feedback gm) and sets it beside
+30 transistor samples (doc/statistics.md, a record of the former design until it is run again).
 
 ## Commands
 

@@ -55,8 +55,8 @@ design target at the typical corner (tt, 3.3 V, 27 °C) unless it says otherwise
 | Cell | Ports, in order | Job and targets |
 |---|---|---|
 | khn_split | VDD VSS IN OUT1 IB PD PDB LBA LBB | Takes Isig at IN and holds IN at a set point by a regulated common gate with a cascode (Rin ≤ 15 kΩ at 500 kHz). The set point is about 0.24 V at tt and rises with temperature as the input sink's Vdsat does; it stays within 0.19 to 0.3 V at every corner and crossing. OUT1 delivers −Isig with zero DC into X1, near VREF (±80 mV): one cascoded copy a1 of degenerated PMOS units with dummies, its bias removed by a matched cascoded NMOS sink. The regulation loop runs from the amplifier's output LBA to the common gate's gate LBB; the parent joins them with a wire. Phase margin ≥ 60° with the sensor's 2 pF. Supply rejection: at most about 0.06 µA of OUT1 current per volt of VDD ripple from 1 kHz to 2 MHz, a third of the IP's 0.2 µA/V; every node that reaches IN or OUT1 either follows VDD or is held to VSS. Every device in a signal or bias path keeps ≥ 100 mV of Vds − Vdsat at tt, slow, fast and ss/85 °C/3.0 V with that corner's own bias and VREF (split_dc takes both from khn_bias and sweeps OUT1 over VREF ± 80 mV). Budget 14 µA in the architecture. |
-| khn_ota5 | VDD VSS INP INN O_INT O_FB O_BP O_HP IB PD PDB | Diode-loaded NMOS differential pair, cascoded output mirrors. gm 9.88 µS at tt (ota5_ac, `make blocks` on commit 21a00f4): its tail is 0.88 of khn_ota3's, so f0 sits on the centre of the crossings while gm2/C2 sets BP(5k). O_INT +, gain b12 = 1. O_FB −, O_HP −, gain b11 = b14 = 1 + Q·φ (φ the loop's excess phase at f0; the two outputs equal). O_BP +, b13 = 1, plus 1.2 times a diode's current, ≈ 2.1 µA at tt, sourced for the load (≥ 1.3 µA at slow). Rout ≥ 400 MΩ at O_INT. Budget 16 µA. |
-| khn_ota3 | VDD VSS INP INN O_FB O_LP O_HP IB PD PDB | As khn_ota5, three outputs. O_FB − (b21), O_HP − (b23): the matched pair, interleaved common-centroid unit devices with dummies on the P and N sides, σ(b23 − b21) ≤ 0.19 %. O_LP +, b22 = 1, plus ≈ 4.4 µA DC sourced for the load (≥ 2.4 µA at slow). Budget 30 µA. |
+| khn_ota5 | VDD VSS INP INN O_INT O_FB O_BP IB PD PDB | Diode-loaded NMOS differential pair, cascoded output mirrors. gm 9.89 µS at tt (ota5_ac, `signoff sim signoff/khn_biquad.toml ota5_ac --corner tt,slow,fast` on commit 5b27252; 9.15 at slow, 10.78 at fast): its tail is 0.88 of khn_ota3's, so f0 sits on the centre of the crossings while gm2/C2 sets BP(5k). O_INT +, gain b12 = 1. O_FB −, gain b11 = 1.55 (15 P and 16 N fingers against 10 and 10), which cancels the loop's excess phase at f0. O_BP +, b13 = 1, plus the DC its load needs (2.0 µA at tt, 1.5 µA at slow). Rout ≥ 400 MΩ at O_INT. VCN is held to VSS by 0.9 pF of NMOS gate. Budget 16 µA (14.9 µA at tt). |
+| khn_ota3 | VDD VSS INP INN O_FB O_LP IB PD PDB | As khn_ota5, two outputs. O_FB − (b21 = 1): a P(B) and an N(A) copy, each a multi-finger device beside its diode; one device MX adds 3.5 µA of DC to both diodes, which cancels at O_FB, and its gate VGX is held to VDD by 0.35 pF of PMOS gate. O_LP +, b22 = 0.94 at 5 kHz, plus 4.0 µA of DC sourced for the load (3.0 µA at slow). VCN held to VSS as in khn_ota5. Budget 30 µA (21.6 µA at tt). |
 | khn_bias | VDD VSS EN TRIM2 TRIM1 TRIM0 VREF IB_SPLIT IB5 IB3 IB_HPSUM PD PDB | Cascoded beta multiplier on rppd (gm ∝ 1/R), start-up, power-down, 3-bit trim of R (code 100 = untrimmed design), VREF referred to VSS (above), HV inverters for EN → PD/PDB. The start-up is static as well as kicked: while VREF is at VSS a pull-up holds the kick on, so the zero-current state is no operating point, and the kick precharges VREF. Outputs within 1 % 0.49, 0.75 and 0.17 µs after EN at tt, slow and fast; every mirror, cascode and copy at least 121 mV into saturation at tt, slow and fast, and 197 mV at ss, 85 °C, 3.0 V (bias_dc, runs above). It takes 5.98 µA of its own beside the four outputs at tt (budget 7 µA). Disabled: no current through any resistor. |
 | khn_hpsum | VDD VSS C1B X1 HP VREF IB PD PDB LBA LBB | The sense stage under C1, whose plates are X1 and C1B. A PMOS common gate (own n-well on C1B) holds C1B at VREF, its gate driven by an amplifier (PMOS pair on VREF and C1B) from LBA; the parent joins LBA to LBB, where the stability bench breaks the loop. The current that C1 pushes into C1B flows through the common gate into HP on top of a cascoded DC of four times IB (8 µA at IB 2 µA, 5.6 µA at 1.4 µA): HP sources I_DC + i(C1). VREF drives gates only. X1, C1B and the common gate's gate are held at VSS while PD is high and after it falls, until the cell's own bias (IB and VREF, through its PBIAS branch) has charged its ready node. Budget 15 µA with IB. |
 

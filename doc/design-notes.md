@@ -510,12 +510,19 @@ figures are `signoff sim signoff/khn_biquad.toml psrr --corner tt,slow,fast`.
   2 pF (about 0.08 µA/V). A spine order that gave DA and DB alike neighbours made it worse (0.45
   µA/V), because the tracks in the rows dominate. Not fixed: the row stays on the pending list.
 - **BP's THD at slow −38.1 dB.** Symptom: thd at each corner's own f0 (−40.5 dB at tt, where the
-  specification's stretch row is met). Cause: the second harmonic (11.4 nA against 946 nA at
-  slow) from the unbalanced O_BP output, whose NMOS copy has no cascode under the load diode's
-  swing, and from OTA3's added-DC device MX. A trial that balanced O_BP on a DC source of its own
-  and took MX out reached −42.6 dB at slow, but raised BP's supply ripple to 0.31 to 0.38 µA/V
-  (the DC source's gate, filtered to VDD, ran beside VSS-referred nets), against the met 0.2
-  µA/V row; it was not taken. The own every-corner stretch row stays on the pending list.
+  specification's stretch row is met); the second harmonic dominates (11.4 nA against 946 nA at
+  slow). Cause, from scratch copies of the slow thd deck (outside the project) with each block's
+  output current read through 0 V sources and each block driven alone at the loop's own swing:
+  khn_ota5's O_BP, which takes 1.6 times P(A) less 0.4 times N(B), carries the common-mode second
+  harmonic of the mirror diodes' node currents that O_INT cancels (5.1 nA at BP); khn_ota3's
+  O_FB, whose N(A) path crosses two nodes, one of them about 0.9 pF (6.4 nA); the BP load diode
+  on the BP node (2.2 nA); the rest 0.6 to 1.9 nA each. A trial (O_BP as P(A) plus N(B) with the
+  load's DC from a PMOS mirror of IB, khn_ota3's B side without MX, b11 at 13 and 14 fingers)
+  reached −46.1, −42.8 and −49.6 dB at tt, slow and fast, but BP's supply ripple rose to 0.23 to
+  0.29 µA/V: the DC mirror's gate, held to VDD by 2 pF, carried the ripple of about 25 fF of
+  wiring to VSS-referred nets. It was not taken, because the psrr_bp row is met without it; a
+  quiet VDD-referred gate for that mirror (an rppd low-pass over an n-well at VDD, or a bias line
+  from khn_bias) would allow it. The own every-corner stretch row stays on the pending list.
 - **Operating points in power-down by the transient fallback.** Symptom: signoff notes that the
   supply, ping and startup benches, which start with EN low, reach their first operating point
   only by ngspice's transient fallback at some corners and seeds. Cause: in power-down the nodes
