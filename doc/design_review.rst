@@ -327,7 +327,10 @@ commit. Test names are in tests/.
      - Cause: gmin stepping held the divider VREF down while the OTAs were biased, and the KHN
        loop has a second state below about 0.6 V of VREF; the start-up node had no DC path. VREF
        is fed from the bias, and the start-up node has a weak static pull-up.
-     - ``signoff sim signoff/khn_biquad.toml ac --corner tt --samples 30 --schematic``: all 31 runs reach both operating points by dynamic gmin stepping, none by the transient fallback; HP(5k) −80.80 to −79.70 dB. From the layout, the full run's 30 samples: all converge.
+     - ``signoff sim signoff/khn_biquad.toml ac --corner tt --samples 30 --schematic`` on
+       commit 07c2ba4 (the circuit of 5b27252): all 31 runs reach both operating points by
+       dynamic gmin stepping, none by the transient fallback; HP(5k) −80.80 to −79.70 dB. From the
+       layout, the full run's ac runs: none by the transient fallback.
    * - H1
      - A class-A sense stage inside the BP loop would cut off and distort.
      - high

@@ -56,57 +56,68 @@ passives, supply and temperature: doc/crossings.md.
 
 ## Results
 
-From `signoff run signoff/khn_biquad.toml` on commit 77b44c7 (2026-12-25), verdict **SIGNOFF
-PASS**: the whole circuit with khn_core drawn and extracted (its layout's devices and wiring
-capacitance) and khn_split, khn_bias and khn_hpsum on transistors from their schematics, at the
-three corners of the specification (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −40 °C, wcs passives;
-fast: ff, 3.6 V, 85 °C, bcs passives), with 30 fixed-seed mismatch samples at tt for the mismatch
-rows, and both planted circuit faults caught. "transistors" in the last column is that circuit
+From `signoff run signoff/khn_biquad.toml` on commit 5b27252 (2026-12-25), verdict **SIGNOFF
+OPEN**: every row is met but the project's own HP supply-rejection row, which stands on the
+pending list with its three attempts; both planted faults are caught. Later commits change
+documents and the tools that print them, and the layout script only for a port that nothing
+reaches (the GDS is unchanged). The run simulates the whole circuit with khn_core drawn and
+extracted (its layout's devices and wiring capacitance) and khn_split, khn_bias and khn_hpsum on
+transistors from their schematics, at the three corners of the specification (tt: 3.3 V, 27 °C;
+slow: ss, 3.0 V, −40 °C, wcs passives; fast: ff, 3.6 V, 85 °C, bcs passives), with 30 fixed-seed
+mismatch samples at tt for the mismatch rows. "transistors" in the last column is that circuit
 (signoff's own wording calls it "on the schematic", because three of the four blocks have no
 layout); "model against transistors" is the model bench, whose model and transistor runs share
 the corner. The block benches' figures quoted in doc/ are on the schematics. The table is printed
 by `python3 tools/results_table.py build/signoff/khn_biquad/report.json signoff/khn_biquad.toml`;
 rows after the model's f0 row are the project's own. signoff/khn_core.toml (DRC, LVS, extraction,
-the area row and a planted layout slip) ends SIGNOFF OPEN on one tool row of the pending list.
+the core alone at each corner's bias, the area row and a planted layout slip) ends SIGNOFF PASS
+on the same commit.
 
 | Row | Limit | Range | Worst, where | Status | From |
 |---|---|---|---|---|---|
-| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 445.71 to 557.37 (3 runs) | 557.365 at fast | met | transistors |
-| BP quality factor | at least 1.8, at most 2.2 | 1.9332 to 2.144 (3 runs) | 2.144 at fast | met | transistors |
-| HP gain at 5 kHz | at most -55 dB | -80.414 to -76.657 (3 runs) | -76.6567 at slow | met | transistors |
-| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | met | transistors |
-| BP gain at 5 kHz | at least -48, at most -44 dB | -47.136 to -45.052 (3 runs) | -47.1362 at fast | met | transistors |
-| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 8.44 to 11.47 (3 runs) | 11.47 at slow | met | transistors |
-| Supply current, enabled | at most 100 uA | 77.767 | 77.767 at tt | met | transistors |
-| Supply current, disabled | at most 100 nA | 2.04074 | 2.04074 at fast | met | transistors |
-| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 3.73959 | 3.73959 at tt | met | transistors |
-| BP THD, 1 uA peak input at f0 | at most -40 dB | -41.6046 | -41.6046 at tt | met (stretch) | transistors |
-| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -93.58 to -46.539 (30 runs) | -46.5388 at tt sample 5 | missed (stretch) | transistors |
-| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | 0.139059 | 0.139059 at tt | met | transistors |
-| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -1.2066 to 0.13906 (3 runs) | 0.139059 at tt | met | transistors |
-| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met | transistors |
-| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 70.373 to 73.062 (3 runs) | 70.3729 at fast | met | transistors |
-| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5339 to 2.6612 (3 runs) | 1.53387 at slow | met | transistors |
-| Model against transistors: f0 error | at most 3 % | 0.057212 to 0.061839 (3 runs) | 0.0618386 at tt | met | model against transistors |
-| HP gain at 2 MHz (passband; ideal HP there is +0.48 dB) | at least -2, at most 2 dB | 0.39625 to 1.5051 (3 runs) | 1.50509 at fast | met | transistors |
-| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.033134 to 0.071195 (3 runs) | 0.0711949 at slow | met | transistors |
-| Model against transistors: Q error | at most 2 % | 0.039501 to 0.15514 (3 runs) | 0.155143 at slow | met | model against transistors |
-| Model against transistors: BP gain at 5 kHz, difference | at most 0.26 dB | 0.015147 to 0.015967 (3 runs) | 0.0159674 at slow | met | model against transistors |
-| Model against transistors: HP gain at 5 kHz, difference | at most 1 dB | 0.015227 to 0.13869 (3 runs) | 0.138688 at fast | met | model against transistors |
-| Model against transistors: integrated BP noise, difference | at most 15 % | 4.6476 to 5.0096 (3 runs) | 5.00961 at tt | met | model against transistors |
-| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 1.0122 to 3.7297 (3 runs) | 3.72973 at slow | met | transistors |
-| BP quality factor, every one of 30 fixed-seed mismatch runs | at least 1.8, at most 2.2 | 1.9376 to 2.145 (30 runs) | 2.14502 at tt sample 7 | met | transistors |
-| BP gain at 5 kHz, every one of 30 fixed-seed mismatch runs | at least -48, at most -44 dB | -46.432 to -45.611 (30 runs) | -46.432 at tt sample 22 | met | transistors |
-| X2 offset against VREF, every one of 30 fixed-seed mismatch runs (OTA3's input range) | at least -60, at most 60 mV | -14.073 to 29.526 (30 runs) | 29.5257 at tt sample 4 | met | transistors |
-| Supply current enabled, nominal, typical (design target) | at most 90 uA | 77.767 | 77.767 at tt | met | transistors |
-| Supply current enabled, every one of 30 fixed-seed mismatch runs | at most 100 uA | 74.362 to 84.151 (30 runs) | 84.1511 at tt sample 22 | met | transistors |
-| BP ring-down, held near the decay that the f0 and Q rows allow | at most -60 dB | -79.091 to -68.544 (3 runs) | -68.5438 at slow | met | transistors |
-| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 58.734 to 104.1 (3 runs) | 104.101 at fast | missed (stretch) | transistors |
-| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.02747 to 2.0407 (3 runs) | 2.04074 at fast | met (stretch) | transistors |
-| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 3.0681 to 4.4767 (3 runs) | 4.47667 at fast | met (stretch) | transistors |
-| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -42.96 to -39.898 (3 runs) | -39.8983 at slow | missed (stretch) | transistors |
+| BP centre frequency, within 25% of 500 kHz | at least 375, at most 625 kHz | 431.59 to 582.5 (3 runs) | 582.497 at fast | met | transistors |
+| BP quality factor | at least 1.8, at most 2.2 | 1.9631 to 2.0009 (3 runs) | 1.96314 at slow | met | transistors |
+| HP gain at 5 kHz | at most -55 dB | -82.254 to -77.18 (3 runs) | -77.1796 at slow | met | transistors |
+| HP gain at 5 kHz, worst of 30 fixed-seed mismatch runs | at most -40 dB | -80.29 to -78.816 (30 runs) | -78.816 at tt sample 9 | met | transistors |
+| BP gain at 5 kHz | at least -48, at most -44 dB | -47.112 to -45.033 (3 runs) | -47.1117 at fast | met | transistors |
+| From EN, zero input: bias and quiescent output currents within 1% of final | at most 20 us | 7.53 to 11.61 (3 runs) | 11.61 at slow | met | transistors |
+| Supply current, enabled | at most 100 uA | 73.6777 | 73.6777 at tt | met | transistors |
+| Supply current, disabled | at most 100 nA | 1.24014 | 1.24014 at fast | met | transistors |
+| Integrated BP output noise, 100 kHz to 2 MHz, from .noise | at most 6 nA | 3.59885 | 3.59885 at tt | met | transistors |
+| BP THD, 1 uA peak input at f0 | at most -40 dB | -40.5106 | -40.5106 at tt | met (stretch) | transistors |
+| HP gain at 5 kHz under mismatch, stretch | at most -50 dB | -80.29 to -78.816 (30 runs) | -78.816 at tt sample 9 | met (stretch) | transistors |
+| Main function: BP gain at 500 kHz of a tone burst after waking from EN, transient, typical | at least -1, at most 1 dB | -0.219846 | -0.219846 at tt | met | transistors |
+| Main function at every corner: BP gain at 500 kHz of the same burst (bounds follow from the f0 and Q rows) | at least -5, at most 1 dB | -2.0153 to -0.21985 (3 runs) | -0.219846 at tt | met | transistors |
+| Filter loop stability: BP ring-down 10 us after the burst, relative to its level during the burst | at most -40 dB | -86.968 to -66.638 (3 runs) | -66.6384 at slow | met | transistors |
+| Stability of the splitter's input regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 107.04 to 109.24 (3 runs) | 107.042 at fast | met | transistors |
+| Start-up of the self-biased generator: least output current of the bias block at the end of each start-up case | at least 0.5 uA | 1.5337 to 2.6596 (3 runs) | 1.53368 at slow | met | transistors |
+| Model against transistors: f0 error | at most 3 % | 0.12319 to 0.12633 (3 runs) | 0.126326 at tt | met | model against transistors |
+| HP gain at 2 MHz (passband; ideal HP there is +0.48 dB) | at least -2, at most 2 dB | 0.9532 to 1.3751 (3 runs) | 1.37509 at fast | met | transistors |
+| LP gain at 5 kHz (passband; ideal 0 dB) | at least -2, at most 2 dB | 0.052605 to 0.058501 (3 runs) | 0.0585014 at fast | met | transistors |
+| Model against transistors: Q error | at most 2 % | 0.0021807 to 0.066743 (3 runs) | 0.0667434 at fast | met | model against transistors |
+| Model against transistors: BP gain at 5 kHz, difference | at most 0.26 dB | 0.020422 to 0.021065 (3 runs) | 0.0210649 at fast | met | model against transistors |
+| Model against transistors: HP gain at 5 kHz, difference | at most 1 dB | 0.0050403 to 0.029594 (3 runs) | 0.0295939 at fast | met | model against transistors |
+| Model against transistors: integrated BP noise, difference | at most 15 % | 2.047 to 2.3406 (3 runs) | 2.3406 at slow | met | model against transistors |
+| X2 offset against VREF (architecture, section 4: at most 20 mV at every corner) | at least -20, at most 20 mV | 2.7654 to 6.209 (3 runs) | 6.20904 at slow | met | transistors |
+| BP quality factor, every one of 30 fixed-seed mismatch runs | at least 1.8, at most 2.2 | 1.9197 to 2.0671 (30 runs) | 1.91969 at tt sample 21 | met | transistors |
+| BP gain at 5 kHz, every one of 30 fixed-seed mismatch runs | at least -48, at most -44 dB | -46.415 to -45.672 (30 runs) | -46.4149 at tt sample 22 | met | transistors |
+| X2 offset against VREF, every one of 30 fixed-seed mismatch runs (OTA3's input range) | at least -60, at most 60 mV | -18.57 to 25.969 (30 runs) | 25.9686 at tt sample 10 | met | transistors |
+| Supply current enabled, nominal, typical (design target) | at most 90 uA | 73.6777 | 73.6777 at tt | met | transistors |
+| Supply current enabled, every one of 30 fixed-seed mismatch runs | at most 100 uA | 69.005 to 79.201 (30 runs) | 79.2006 at tt sample 22 | met | transistors |
+| BP ring-down, held near the decay that the f0 and Q rows allow | at most -60 dB | -86.968 to -66.638 (3 runs) | -66.6384 at slow | met | transistors |
+| Supply current enabled, every corner (the binding row is typical) | at most 100 uA | 55.956 to 98.324 (3 runs) | 98.324 at fast | met (stretch) | transistors |
+| Supply current disabled, every corner (the binding row is fast, 85 C) | at most 100 nA | 0.02535 to 1.2401 (3 runs) | 1.24014 at fast | met (stretch) | transistors |
+| Integrated BP noise, every corner (the binding row is typical) | at most 6 nA | 2.9456 to 4.3374 (3 runs) | 4.33739 at fast | met (stretch) | transistors |
+| BP THD at f0, every corner (the stretch row is typical) | at most -40 dB | -43.079 to -38.069 (3 runs) | -38.0689 at slow | missed (stretch) | transistors |
+| Start-up: least bias output at the end of each case, over its enabled operating point | at least 0.8 | 1 to 1 (3 runs) | 0.999997 at slow | met | transistors |
+| Start-up: VREF at the end of each case, worst error against its enabled operating point | at most 1 % | 0.00023909 to 0.063197 (3 runs) | 0.0631966 at slow | met | transistors |
+| Stability of khn_hpsum's sense regulation loop: phase margin, loop broken at its loop-break ports | at least 60 deg | 76.16 to 79.565 (3 runs) | 76.1602 at fast | met | transistors |
+| BP current per volt of VDD ripple, worst from 1 kHz to 2 MHz | at most 0.2 uA/V | 0.13522 to 0.19362 (3 runs) | 0.193617 at fast | met | transistors |
+| HP current per volt of VDD ripple, worst from 1 kHz to 2 MHz | at most 0.2 uA/V | 0.33497 to 0.38758 (3 runs) | 0.387576 at fast | missed (pending) | transistors |
+| Least Vds - Vdsat of the MOS devices in signal and bias paths, enabled operating point | at least 100 mV | 107.8 to 111.4 (3 runs) | 107.8 at fast | met | transistors |
 
-The stretch rows that are missed stand in signoff/pending with their reasons.
+The rows that are missed stand in signoff/pending with their reasons, with two findings of the
+crossings (doc/crossings.md).
 
 ## Model
 
