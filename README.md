@@ -158,7 +158,7 @@ wide-line spacing check on it, the tests of the benches' and tools' own measurem
 | `make layout` | draws khn_core into build/gds/khn_core.gds |
 | `make rules` | LU.b and the wide-line spacing rules on the core layout (layout/rules.py) |
 | `make blocks` | the block benches at tt, slow and fast (schematics) |
-| `make crossings` | each block's shortest bench, the ac bench and the model bench at the crossings of signoff/crossings.toml, written to doc/crossings.md with the commit (outside CI, recorded, not gated) |
+| `make crossings` | each block's shortest bench and the ac, stb, psrr, margins and model benches at the crossings of signoff/crossings.toml, and 30 mismatch samples of the ac bench at two of them, written to doc/crossings.md with the commit (outside CI, recorded, not gated) |
 | `make datasheet` | the datasheet's plots (responses, wake, f0 against trim code, and the HP(5k) histogram when build/statistics/ holds its inputs) in doc/datasheet/ from the benches of signoff/datasheet.toml, with each plot's command and commit in doc/datasheet/runs.md, and the layout plot doc/khn_core_layout.png (outside CI, recorded, not gated) |
 | `make statistics` | 30 mismatch samples of the block benches and the ac bench at tt, the model bench, and 1000 model draws of HP(5k), written to doc/statistics.md (outside CI, recorded) |
 | `make schematics netlists` | after editing a device table in tools/schgen/ |
