@@ -70,7 +70,7 @@ f('n', 'MNFBC', 'O_FB', 'VCN', 'TNFB', ('2u', '1u'), 2, 'O_FB N cascode')
 
 # cascode biases
 sch.section('Cascode biases')
-f('n', 'MCN', 'VSS', 'VCN', 'VSS', ('6.7u', '10u'), 3, 'VCN held to VSS, about 0.9 pF of NMOS gate: its wiring runs beside the PMOS cascode biases, which follow VDD, and VCN must not, or VDD ripple reaches the O_FB current at X1 (0.17 V/V at 2 MHz on the extracted core without it)')
+f('n', 'MCN', 'VSS', 'VCN', 'VSS', ('6.7u', '10u'), 3, 'VCN held to VSS, about 0.9 pF of NMOS gate: its wiring runs beside the PMOS cascode biases, which follow VDD, and VCN must not (0.17 V/V of VDD ripple at 2 MHz on the extracted core without it; HP ripple 0.36 against 0.33 uA/V at tt)')
 p('MVN1', 'VCN', 'VCPA', 'VDD', '0.5u', '8u', 1, 'VCN source: a copy of the VCPA diode, 0.5 uA')
 n('MVN2', 'VCN', 'VCN', 'VCX', '4u', '1u', 1, 'VCN stack top: about a cascode Vgs')
 n('MVN3', 'VCX', 'VCX', 'VSS', *MN, 1, 'VCN stack bottom: an N(A) finger, so VCN tracks its Vgs')

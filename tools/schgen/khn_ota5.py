@@ -89,7 +89,7 @@ f('n', 'MNBP', 'O_BP', 'NB', 'VSS', NFB, 4, 'O_BP +: N(B) x0.4, no cascode: the 
 
 # cascode gate bias
 sch.section('Cascode biases')
-f('n', 'MCN', 'VSS', 'VCN', 'VSS', ('6.7u', '10u'), 3, 'VCN held to VSS, about 0.9 pF of NMOS gate: its wiring runs beside the PMOS cascode biases, which follow VDD, and VCN must not, or VDD ripple reaches the O_FB current at X1 (0.17 V/V at 2 MHz on the extracted core without it)')
+f('n', 'MCN', 'VSS', 'VCN', 'VSS', ('6.7u', '10u'), 3, 'VCN held to VSS, about 0.9 pF of NMOS gate: its wiring runs beside the PMOS cascode biases, which follow VDD, and VCN must not (0.17 V/V of VDD ripple at 2 MHz on the extracted core without it; HP ripple 0.36 against 0.33 uA/V at tt)')
 f('p', 'MVN1', 'VCN', 'DA', 'VDD', PF, 1, 'VCN source: a finger of A and one of B, %.2f uA, signal cancels' % (ITAIL / 10))
 f('p', 'MVN2', 'VCN', 'DB', 'VDD', PF, 1, '')
 n('MVN', 'VCN', 'VCN', 'VSS', '0.5u', K['lvn'] + 'u', 1, 'VCN diode: about 1.2 V, 0.4 V across the NMOS mirrors')

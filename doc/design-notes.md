@@ -424,7 +424,8 @@ samples unless they say 100.
 
 The notes below are from the change to HP from C1's own current. Figures are `signoff sim` runs
 of the margins bench on the schematics at tt, slow, fast and ss, typical passives, 85 °C, 3.0 V
-(`signoff/crossings.toml`, corner ss_typical_hot), and of core_ac on the extracted core.
+(`signoff/crossings.toml`, corner ss_typical_hot), on the commits 755014d (headroom) and 96c3540
+(Q), and of core_ac on the extracted core on 96c3540.
 
 - **OTA tails in triode at ss, 85 °C, 3.0 V.** Symptom: both tails at −14 mV of Vds − Vdsat
   (margins bench; the review's runs read 27 mV). Cause: the tail, two fingers of the 2u/5u IB
@@ -487,7 +488,9 @@ of the margins bench on the schematics at tt, slow, fast and ss, typical passive
   to VSS and the gates of the PMOS cascodes on X1 decoupled to VSS.
 
 The notes below are from the change to HP from C1's own current, with khn_core extracted; psrr
-figures are `signoff sim signoff/khn_biquad.toml psrr --corner tt,slow,fast`.
+figures are `signoff sim signoff/khn_biquad.toml psrr --corner tt,slow,fast`, the fixed figures
+from the full run on 5b27252 (the core's fix landed in dca8904), the others from scratch copies of
+those runs' decks with wiring capacitors or devices taken out (outside the project).
 
 - **HP and BP carried VDD ripple through the core's wiring.** Symptom: with the reworked splitter
   and the VREF referred to VSS, the psrr bench read HP 0.65 to 0.76 µA/V and BP 0.37 µA/V at
