@@ -5,7 +5,7 @@ Every finding of the reviews, one row each: R1 to R10 from the review of the arc
 and S2 from the second review of the plan, D1 to D12 from the review of the first cut, C1 and C2
 from the block benches at the crossings, V1 to V4 from a reading of the netlists' device tables,
 the benches, the layout script, the tests and the documents after the model was added, E1 to E15
-from the review of the drawn core, and H1 to H5 from the review of the change to HP from C1's own
+from the review of the drawn core, and H1 to H6 from the review of the change to HP from C1's own
 current. The last column names the row, test or run that shows the case closed, with its figure.
 
 Runs of rows R1 to V4: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit b4f62bf,
@@ -15,7 +15,7 @@ split_dc ota3_ac ota5_ac --corner tt --samples 30`` on the same commit (schemati
 is ``make crossings`` on commit bed8339. Those rows record the design as it was then: the
 splitter's OUT2, the OTAs' HP copies and their matched arrays have since left it.
 
-Runs of rows E1 to H5: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit 5b27252
+Runs of rows E1 to H6: "full run" is ``signoff run signoff/khn_biquad.toml`` on commit 5b27252
 (HP from C1's own current), and "crossings" is ``make crossings`` on commit c94bc73, whose circuit
 and layout are those of 5b27252 (doc/crossings.md). signoff/khn_core.toml is run on the same
 commit. Test names are in tests/.
@@ -364,3 +364,8 @@ commit. Test names are in tests/.
        loop-break ports and a row.
      - Rows wake (C1B watched) and stab_sense, full run: 76.2 to 79.6° (at least 60); hpsum_dc:
        release 1.4 to 3.2 µs after PD falls.
+   * - H6
+     - The datasheet and statistics still described HP as a subtraction.
+     - medium
+     - Rewritten from runs on the current circuit; HP's load range stated.
+     - ``make statistics`` and ``make datasheet`` on ea86552: trim table, plots, doc/statistics.md.

@@ -13,8 +13,8 @@ cap_cmim and half sg13_hv NMOS gate capacitance, so that BP(5k), which gm2/C2 al
 less across the corners. A constant-gm bias on rppd sets gm ∝ 1/R, with start-up, power-down, a
 3-bit f0 trim and a VREF referred to VSS. Every output carries −Isig·H(s) (the splitter
 inverts); gains are stated in magnitude. The requirement is the khn_biquad specification; the
-design follows its architecture. doc/datasheet.md is the user guide: pins, enabling, trim,
-results and curves.
+design follows its architecture. doc/datasheet.md is the user guide: pins, operating conditions,
+enabling, trim, curves and the model.
 
 ## Block diagram
 
@@ -131,7 +131,7 @@ density. Its agreement with the transistors is in the rows above; at the 14 cros
 (doc/crossings.md) it stays within 0.13 % in f0, 0.08 % in Q, 0.021 dB in BP(5k), 0.035 dB in
 HP(5k) and 2.5 % in noise. `make statistics` draws HP(5k) 1000 times from the spread of the
 block gains that still move it (khn_hpsum's gain, gm1 and OTA3's feedback gm) and sets it beside
-30 transistor samples (doc/statistics.md, a record of the former design until it is run again).
+30 transistor samples (doc/statistics.md).
 
 ## Commands
 

@@ -4,7 +4,7 @@ Written by `make datasheet` (`python3 tools/datasheet.py`). A commit marked "wit
 
 | PNG | Command | Configuration | Commit |
 |---|---|---|---|
-| responses.png | `signoff sim signoff/datasheet.toml response wake_wave trim --corner tt,slow,fast --samples 0 --out build/datasheet -j 2` | signoff/datasheet.toml, bench response, corners tt, slow, fast | c2ba460 |
-| wake.png | `signoff sim signoff/datasheet.toml response wake_wave trim --corner tt,slow,fast --samples 0 --out build/datasheet -j 2` | signoff/datasheet.toml, bench wake_wave, corner tt | c2ba460 |
-| trim.png | `signoff sim signoff/datasheet.toml response wake_wave trim --corner tt,slow,fast --samples 0 --out build/datasheet -j 2` | signoff/datasheet.toml, bench trim, corners tt, slow, fast | c2ba460 |
-| hp5k_histogram.png | `python3 tools/datasheet.py` | build/statistics/transistors.csv and build/statistics/model_draws.csv | c2ba460 |
+| responses.png | `signoff sim signoff/datasheet.toml response wake_wave trim --corner tt,slow,fast --samples 0 --out build/datasheet -j 2` | signoff/datasheet.toml, bench response, corners tt, slow, fast | ea86552 |
+| wake.png | `signoff sim signoff/datasheet.toml response wake_wave trim --corner tt,slow,fast --samples 0 --out build/datasheet -j 2` | signoff/datasheet.toml, bench wake_wave, corner tt | ea86552 |
+| trim.png | `signoff sim signoff/datasheet.toml response wake_wave trim --corner tt,slow,fast --samples 0 --out build/datasheet -j 2` | signoff/datasheet.toml, bench trim, corners tt, slow, fast | ea86552 |
+| hp5k_histogram.png | `python3 tools/datasheet.py` | build/statistics/transistors.csv and build/statistics/model_draws.csv | ea86552 |
