@@ -104,35 +104,20 @@ plotted by `make datasheet` from the GDS of `make layout` on commit ea86552:
 
 ## Model
 
-model/ solves the KHN loop's nodal equations on the frequency responses of its blocks: the
-splitter, the extracted core with C1's lower plate C1B as a node of its own, and khn_hpsum's
-input admittance and gain from C1B to HP, each simulated with khn_bias at the same corner by the
-model bench (benches/model/). The mirror gains, the output resistances at X1 and X2, the mirrors'
-excess phase and the sense stage's input so enter as simulated. The closed forms of the paper
-"Universal Current-Mode OTA-C KHN Biquad" (section IV, A and B) are printed beside them. Its noise
-uses each block's noise density: the splitter's output current, each OTA's input-referred noise
-and VREF's. The model bench (`model` in signoff/khn_biquad.toml) runs the block simulations and
-the whole circuit's ac and noise in one run; its rows, which hold the model to the transistors,
-and its agreement over the crossings are in the README.
+model/ solves the KHN loop's nodal equations on its blocks' simulated responses; the README's
+Model section says what it takes in and how closely it follows the transistors. Two of its
+results explain figures that you will see.
 
 In the model bench at tt of `make statistics` on commit ea86552, the closed forms without the
 mirrors' lag give Q = 1.34 at b11 = 1.56. The mirrors' excess phase at 500 kHz there is 5.6° in
 OTA5's O_INT, 6.2° in its O_FB and 8.3° in OTA3's O_FB; with it the nodal solution gives
 Q = 1.99, which is why b11 sits above 1.
 
-`make statistics` draws HP(5k) 1000 times on the model, scaling the three gains that still move
-it (khn_hpsum's gain, gm1 and OTA3's feedback gm) by their spread over 30 block mismatch
-samples, and sets the draws beside the ac bench's 30 transistor samples. doc/statistics.md holds
-the sigmas and the table. Because HP is C1's own current, no mirror ratio appears in HP(5k): the
-gains' spread moves f0 a little, and with it HP(5k), but leaves the rejection near the ideal.
+Because HP is C1's own current, no mirror ratio appears in HP(5k): the spread of the block gains
+moves f0 a little, and with it HP(5k), but leaves the rejection near the ideal (the
+histogram above).
 
 ## Views
 
-| View | Where |
-|---|---|
-| Schematics | xschem/*.sch: khn_hpsum drawn with its topology in wires, the others typed out by tools/schgen/CELL.py from each cell's device table |
-| SPICE | build/netlists/ (`make netlists`), spice/khn_core.spice, spice/khn_biquad.spice |
-| Layout script | layout/khn_core.tcl (`make layout`) |
-| Model | model/ |
-| Benches | benches/ (whole circuit), benches/blocks/, benches/model/, benches/datasheet/ |
-| Plots | doc/datasheet/, made by `make datasheet`; doc/datasheet/runs.md names each plot's run |
+The README's Views table lists the schematics, SPICE netlists, layout script, model and benches;
+doc/datasheet/runs.md names the run behind each plot here.
